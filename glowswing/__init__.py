@@ -1,0 +1,1 @@
+"""Glowswing CML cells for IHP SG13G2."""

@@ -1,0 +1,79 @@
+"""Run ngspice decks on the kit's models and read the figures they print."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# model sections of the kit's corner libraries
+PROCESS_MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / KIT).is_dir():
+        raise FileNotFoundError(f"PDK_ROOT does not hold {KIT}")
+    return Path(root)
+
+
+def model_lines(process: str = "tt", hbt: str = "typ", res: str = "typ", cap: str = "typ") -> list[str]:
+    """The .lib lines for one corner; hbt, res and cap are typ, bcs or wcs."""
+    for name, value in (("hbt", hbt), ("res", res), ("cap", cap)):
+        if value not in ("typ", "bcs", "wcs"):
+            raise ValueError(f"{name} corner {value!r} is not typ, bcs or wcs")
+    if process not in PROCESS_MOS:
+        raise ValueError(f"process {process!r} is not one of {sorted(PROCESS_MOS)}")
+    return [
+        f".lib cornerMOSlv.lib {PROCESS_MOS[process]}",
+        f".lib cornerMOShv.lib {PROCESS_MOS[process]}",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerRES.lib res_{res}",
+        f".lib cornerCAP.lib cap_{cap}",
+    ]
+
+
+def run(deck: str, folder: Path, timeout_s: float = 600.0) -> str:
+    """Run one deck in batch mode, single-threaded, in its own folder; returns stdout.
+
+    Raises RuntimeError when ngspice fails or reports an error, because a run
+    that failed must never read as a result.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+            capture_output=True, text=True, timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice timed out in {folder}") from error
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    return output
+
+
+def figures(text: str, names: list[str] | None = None) -> dict[str, float]:
+    """Figures printed as 'name = value'; every name asked for must be there and numeric."""
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            if names and match.group(1).lower() in [n.lower() for n in names]:
+                raise ValueError(f"figure {match.group(1)} is not a number: {match.group(2)}")
+    for name in names or []:
+        if name.lower() not in found:
+            raise ValueError(f"figure {name} is missing from the output")
+    return found
