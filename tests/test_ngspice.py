@@ -1,0 +1,34 @@
+import pytest
+
+from glowswing import ngspice
+
+
+def test_figures_reads_name_value_lines():
+    text = "title\nswing_mv = 301.5\nnoise\ntail_ma = 2.01e+00\n"
+    assert ngspice.figures(text, ["swing_mv", "tail_ma"]) == {"swing_mv": 301.5, "tail_ma": 2.01}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="tail_ma"):
+        ngspice.figures("swing_mv = 300\n", ["swing_mv", "tail_ma"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        ngspice.figures("tail_ma = failed\n", ["tail_ma"])
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="hbt"):
+        ngspice.model_lines(hbt="nokit")
+
+
+def test_failing_deck_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        ngspice.run("* broken deck\nX1 a b nosuchmodel\n.end\n", tmp_path / "broken")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        ngspice.pdk_root()

@@ -1,0 +1,42 @@
+# Glowswing CML cells for IHP SG13G2
+
+Current-mode logic cells on the npn13G2 HBT of IHP SG13G2, for the clock and data path of an optical-link front end. The cells are gdsfactory generators in Python that take Nx, tail current and swing as parameters. They sit in rows of their own site (`CmlSite`, 0.48 µm × 22.68 µm), share VCC and VEE by abutment and carry a bias rail VB on its own Metal1 track above VEE. The design notes are in `doc/`.
+
+## Building and testing
+
+Two commands do all the set-up, from a clean clone:
+
+```
+make          # environment, GDS, LEF, Liberty and Verilog of every cell
+make test     # pytest, then signoff run signoff/cml.toml
+```
+
+`make` creates `.venv` with Python 3.12 from the pinned `requirements.txt` (compiled from `requirements.in` by `make lock`) and installs ihp-gdsfactory 2.0.1 without its dependencies. Built files go to `build/`. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`, and `signoff` checks that the committed views equal a fresh build.
+
+## Sign-off
+
+The library is signed off by `signoff`, which runs the kit's KLayout DRC, LVS against the hand-written CDL in `cdl/`, extraction, and ngspice checks of the Liberty and Verilog views and of our benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`, which CI prints. `signoff/cml.limits.toml` is the specification and is kept as an exact copy of the locked file.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off of every cell and view |
+| Python 3.12 | the generators, LEF writer, characteriser and bench scripts |
+| KLayout 0.30 | the kit's PCells (npn13G2 from SG13_dev) and DRC |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+| ngspice 45 | benches and characterisation, on the kit's models |
+| IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `glowswing/` | technology constants, primitives, row template, cells, LEF and Verilog writers |
+| `cdl/` | hand-written schematics |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared on every sign-off |
+| `characterise/` | the Liberty characteriser |
+| `benches/` | ngspice decks and their scripts |
+| `signoff/` | configuration, limits and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted faults |
