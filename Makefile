@@ -6,7 +6,7 @@ PY      := $(VENV)/bin/python
 UV      := $(VENV)/bin/uv
 export UV_CACHE_DIR := $(CURDIR)/build/uv-cache
 export PIP_NO_CACHE_DIR := 1
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS   := cml_buf_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_primitives

@@ -1,7 +1,5 @@
 """Layers, grids and electrical limits of SG13G2 that the generators use."""
 
-from ihp.tech import LAYER
-
 GRID_UM = 0.005
 
 # kit layers as (layer, datatype)
@@ -59,6 +57,9 @@ def snap(value_um: float) -> float:
 
 def layer_check() -> None:
     """Raise if ihp-gdsfactory's layer map moved a layer that the generators hard-code."""
+    # ihp.tech takes about 40 s to import, so only this check loads it
+    from ihp.tech import LAYER
+
     expected = {
         "Activdrawing": ACTIV, "Contdrawing": CONT, "Metal1drawing": METAL1,
         "Via1drawing": VIA1, "Metal2drawing": METAL2, "Via2drawing": VIA2,

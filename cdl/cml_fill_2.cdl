@@ -1,0 +1,3 @@
+* cml_fill_2: rails only, 2 sites
+.subckt cml_fill_2 VB VCC VEE
+.ends cml_fill_2

@@ -1,0 +1,60 @@
+from pathlib import Path
+
+import pytest
+
+from glowswing import ngspice
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+DECK = ROOT / "benches" / "buf.sp"
+BUFFER = ROOT / "cdl" / "cml_buf_1.cdl"
+BIAS = CASES / "ideal_bias.sp"
+NAMES = ["swing_mv", "tail_ma", "delay_rise_ps", "delay_fall_ps", "delay_ps"]
+
+# RL of cml_buf_1, five rppd strips of 0.5 um x 1.2 um in parallel, by the kit's formula
+LOAD_OHM = (260 * 1.2 / (0.5 + 0.012) + 70 / 0.5) / 5
+
+
+def run_bench(folder, cells, vdd=3.0, temp=25, params=""):
+    """The bench as signoff runs it: its own lines after the models, parameters and cells."""
+    title, *body = DECK.read_text().splitlines()
+    head = [title, *ngspice.model_lines(), f".param vdd={vdd} {params}", f".temp {temp}"]
+    head += [f".include {cell}" for cell in cells]
+    return ngspice.run("\n".join(head + body) + "\n", folder)
+
+
+def swings(text):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("swing_mv =")]
+
+
+def test_typical_figures_against_hand_calculation(tmp_path):
+    out = run_bench(tmp_path, [BUFFER, BIAS])
+    found = ngspice.figures(out, NAMES)
+
+    # both outputs print a swing, each within 3 % of the tail current in one load
+    assert len(swings(out)) == 2
+    for swing in swings(out):
+        assert swing == pytest.approx(found["tail_ma"] * LOAD_OHM, rel=0.03)
+    assert 1.7 < found["tail_ma"] < 2.1
+
+    assert found["delay_ps"] == max(found["delay_rise_ps"], found["delay_fall_ps"])
+    assert 0.5 < found["delay_ps"] < 8
+
+
+@pytest.mark.parametrize("skew, slower", [(0.05, "delay_rise_ps"), (-0.05, "delay_fall_ps")])
+def test_worse_edge_is_taken_in_both_orders(tmp_path, skew, slower):
+    out = run_bench(tmp_path, [CASES / "buf_skewed.sp", BIAS], params=f"skew={skew}")
+    found = ngspice.figures(out, NAMES)
+    assert found["delay_rise_ps"] != pytest.approx(found["delay_fall_ps"], abs=0.2)
+    assert found["delay_ps"] == found[slower]
+    assert found["delay_ps"] == max(found["delay_rise_ps"], found["delay_fall_ps"])
+
+
+def test_stuck_output_fails(tmp_path):
+    with pytest.raises((RuntimeError, ValueError)):
+        ngspice.figures(run_bench(tmp_path, [CASES / "buf_stuck.sp", BIAS]), NAMES)
+
+
+def test_missing_bias_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench(tmp_path, [BUFFER])

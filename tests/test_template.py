@@ -1,0 +1,184 @@
+import math
+
+import gdsfactory as gf
+import klayout.db as db
+import pytest
+
+from glowswing import tech, template
+from glowswing.cells import fill
+
+
+@pytest.fixture(scope="module", autouse=True)
+def pdk():
+    from ihp import PDK
+
+    PDK.activate()
+
+
+def boxes(component: gf.Component, layer: tuple[int, int]) -> list[tuple[float, ...]]:
+    index = component.kcl.find_layer(*layer)
+    if index is None:
+        return []
+    dbu = component.kcl.dbu
+    found = []
+    for shape in component.shapes(index).each():
+        box = shape.bbox()
+        found.append(tuple(round(v * dbu, 4) for v in (box.left, box.bottom, box.right, box.top)))
+    return sorted(found)
+
+
+def framed(sites: int) -> gf.Component:
+    component = gf.Component()
+    template.frame(component, sites)
+    return component
+
+
+# grid and site
+
+
+def test_tracks_on_the_site_grid():
+    assert template.track_x(0) == 0.24
+    assert template.track_x(3) == 1.68
+    for bad in (-1, 1.0, True):
+        with pytest.raises(ValueError):
+            template.track_x(bad)
+
+
+@pytest.mark.parametrize("width, sites", [(0.48, 1), (0.96, 2), (0.48 * 3, 3), (60.0, 125)])
+def test_whole_site_widths(width, sites):
+    assert template.sites_for(width) == sites
+
+
+@pytest.mark.parametrize("width", [0.485, 0.475, 1.0, 0.0, -0.48, 0.24, math.nan, "0.48"])
+def test_widths_off_the_site_raise(width):
+    with pytest.raises(ValueError):
+        template.sites_for(width)
+
+
+# rails
+
+
+def test_rails_and_boundary():
+    component = framed(2)
+    assert boxes(component, tech.PR_BOUNDARY) == [(0, 0, 0.96, 22.68)]
+    assert boxes(component, tech.METAL1) == [(0, -0.5, 0.96, 0.5), (0, 0.72, 0.96, 1.02), (0, 22.18, 0.96, 23.18)]
+    assert boxes(component, tech.METAL3) == [(0, -1.0, 0.96, 1.0), (0, 21.68, 0.96, 23.68)]
+    assert boxes(component, tech.METAL1_PIN) == boxes(component, tech.METAL1)
+    assert boxes(component, tech.METAL3_PIN) == boxes(component, tech.METAL3)
+    assert sorted(port.name for port in component.ports) == ["VB", "VCC", "VEE"]
+
+
+def test_rail_labels_sit_on_their_rails():
+    component = framed(1)
+    found = {}
+    for layer in (tech.METAL1_TEXT, tech.METAL3_TEXT):
+        index = component.kcl.find_layer(*layer)
+        for shape in component.shapes(index).each():
+            found.setdefault(shape.text.string, []).append(round(shape.text.y * component.kcl.dbu, 4))
+    assert found == {"VEE": [0.0, 0.0], "VCC": [22.68, 22.68], "VB": [0.87]}
+
+
+@pytest.mark.parametrize("sites, count", [(1, 1), (4, 1), (5, 2), (8, 2), (9, 3)])
+def test_stitches_every_1p92(sites, count):
+    assert len(template.stitch_x(sites)) == count
+    component = framed(sites)
+    assert len(boxes(component, tech.VIA1)) == 4 * count
+    assert len(boxes(component, tech.VIA2)) == 4 * count
+    assert len(boxes(component, tech.METAL2)) == 2 * count
+
+
+def test_stitch_metal2_meets_min_area_and_abuts_clean():
+    assert template.STITCH_METAL2_WIDTH * template.STITCH_METAL2_HEIGHT >= template.METAL2_MIN_AREA
+    # stitches of two abutting one-site cells are one site apart
+    assert template.SITE_WIDTH - template.STITCH_METAL2_WIDTH >= 0.21
+    assert template.SITE_WIDTH - template.VIA_SIZE >= 0.22
+
+
+def test_vb_keeps_wide_metal_spacing_to_vee():
+    y0, y1 = template.VB_TRACK
+    assert round(y1 - y0, 6) == 0.30
+    assert y0 - template.RAIL_METAL1_WIDTH / 2 >= 0.22 - 1e-9
+    assert template.CORE_Y[0] - y1 >= 0.22 - 1e-9
+
+
+def test_rail_segment_current_keeps_metal1_in_its_limit():
+    # Metal1 takes up to 38 % of a segment's current at the process extremes
+    metal1_ma = 0.38 * template.RAIL_SEGMENT_MAX_MA
+    assert metal1_ma <= tech.EM_METAL1_MA_PER_UM * template.RAIL_METAL1_WIDTH
+    assert 0.62 * template.RAIL_SEGMENT_MAX_MA <= tech.EM_METAL_MA_PER_UM * template.RAIL_METAL3_WIDTH
+
+
+@pytest.mark.parametrize("sites", [0, -1, 1.5, True])
+def test_frame_refuses_bad_site_counts(sites):
+    with pytest.raises(ValueError):
+        template.frame(gf.Component(), sites)
+
+
+# signal pins
+
+
+def test_signal_pin_shapes_label_and_port():
+    component = framed(4)
+    template.signal_pin(component, "A", 2, (5.0, 6.0))
+    assert boxes(component, tech.METAL2_PIN) == [(1.1, 5.0, 1.3, 6.0)]
+    assert (1.1, 5.0, 1.3, 6.0) in boxes(component, tech.METAL2)
+    index = component.kcl.find_layer(*tech.METAL2_TEXT)
+    labels = [(s.text.string, s.text.x, s.text.y) for s in component.shapes(index).each()]
+    assert labels == [("A", 1200, 5500)]
+    assert component.ports["A"].center == (1.2, 5.5)
+
+
+def test_signal_pin_at_both_limits():
+    component = framed(2)
+    template.signal_pin(component, "A", 0, (template.PIN_Y[0], template.PIN_Y[0] + 0.72))
+    template.signal_pin(component, "A_N", 1, (template.PIN_Y[1] - 0.72, template.PIN_Y[1]), width=template.PIN_MAX_WIDTH)
+    assert template.PIN_Y == (1.48, 21.2)
+
+
+@pytest.mark.parametrize(
+    "track, y, width",
+    [
+        (0, (1.475, 3.0), 0.2),  # into the VEE rail's track
+        (0, (3.0, 21.205), 0.2),  # into the VCC rail's track
+        (0, (3.0, 3.715), 0.2),  # under the Metal2 minimum area
+        (0, (3.0, 4.0), 0.195),  # under the Metal2 minimum width
+        (0, (3.0, 4.0), 0.275),  # too wide for neighbouring tracks
+        (0, (3.0, 4.0025), 0.2),  # off grid
+        (0, (4.0, 3.0), 0.2),  # reversed
+        (4, (3.0, 4.0), 0.2),  # past the cell's edge
+        (-1, (3.0, 4.0), 0.2),
+    ],
+)
+def test_signal_pin_refuses(track, y, width):
+    component = framed(4)
+    with pytest.raises(ValueError):
+        template.signal_pin(component, "A", track, y, width=width)
+
+
+def test_signal_pin_refuses_a_second_pin_of_one_name():
+    component = framed(4)
+    template.signal_pin(component, "A", 0, (3.0, 4.0))
+    with pytest.raises(ValueError):
+        template.signal_pin(component, "A", 2, (3.0, 4.0))
+
+
+# fill cells
+
+
+@pytest.mark.parametrize("name, sites", [("cml_fill_1", 1), ("cml_fill_2", 2), ("cml_fill_4", 4), ("cml_fill_8", 8)])
+def test_fill_cells_hold_rails_only(tmp_path, name, sites):
+    path = tmp_path / f"{name}.gds"
+    component = getattr(fill, name)()
+    assert component.name == name
+    component.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    top = layout.top_cell()
+    assert top.dbbox().width() == pytest.approx(sites * template.SITE_WIDTH)
+    drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes() if not top.shapes(i).is_empty()}
+    assert drawn == {
+        tech.PR_BOUNDARY, tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT, tech.VIA1, tech.METAL2,
+        tech.VIA2, tech.METAL3, tech.METAL3_PIN, tech.METAL3_TEXT,
+    }
+
