@@ -13,7 +13,7 @@ CELLS   := cml_buf_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef lib verilog views test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog views test pytest signoff lock clean
 
 all: env gds lef lib verilog
 
@@ -39,10 +39,10 @@ lef: gds
 	$(PY) -m glowswing.lef --gds build/gds --out build/lef $(CELLS)
 
 # timing views, characterised on the netlist that signoff extracts
-build/extracted/cml_buf_1.spice: gds
-	signoff extract signoff/cml.toml cml_buf_1
+extract: gds
+	signoff extract signoff/cml.toml cml_buf_1 cml_bias_1
 
-lib: build/extracted/cml_buf_1.spice
+lib: extract
 	$(PY) -m characterise --jobs $(JOBS) --out build/lib $(CORNERS)
 
 verilog: lib

@@ -1,5 +1,6 @@
 """Run ngspice decks on the kit's models and read the figures they print."""
 
+import math
 import os
 import re
 import shutil
@@ -11,6 +12,7 @@ KIT = "ihp-sg13g2"
 # model sections of the kit's corner libraries
 PROCESS_MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
 
 
 def pdk_root() -> Path:
@@ -56,24 +58,32 @@ def run(deck: str, folder: Path, timeout_s: float = 600.0) -> str:
         raise RuntimeError(f"ngspice timed out in {folder}") from error
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or FAILURE.search(output):
         raise RuntimeError(f"ngspice failed in {folder}:\n{output[-2000:]}")
     return output
 
 
 def figures(text: str, names: list[str] | None = None) -> dict[str, float]:
-    """Figures printed as 'name = value'; every name asked for must be there and numeric."""
+    """Figures printed as 'name = value'; every name asked for must be there, finite and printed once."""
+    wanted = {name.lower() for name in names or []}
     found: dict[str, float] = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
+        name = match.group(1).lower()
         try:
-            found[match.group(1).lower()] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
-            if names and match.group(1).lower() in [n.lower() for n in names]:
-                raise ValueError(f"figure {match.group(1)} is not a number: {match.group(2)}")
-    for name in names or []:
-        if name.lower() not in found:
+            if name in wanted:
+                raise ValueError(f"figure {name} is not a number: {match.group(2)}") from None
+            continue
+        if name in wanted and not math.isfinite(value):
+            raise ValueError(f"figure {name} is not finite: {match.group(2)}")
+        if name in wanted and name in found and found[name] != value:
+            raise ValueError(f"figure {name} is printed twice, as {found[name]} and {value}")
+        found[name] = value
+    for name in wanted:
+        if name not in found:
             raise ValueError(f"figure {name} is missing from the output")
     return found

@@ -43,7 +43,8 @@ RPPD_HEAD_OHM_UM = 35.0
 RPPD_WIDTH_BIAS_UM = 0.012
 RPPD_MIN_WIDTH_UM = 0.5
 
-# VBE of npn13G2, Nx = 1, VCE = 1.0 V, typical models, from benches/devices
+# VBE of npn13G2, Nx = 1, typical models, with the collector 1.0 V above the base as the
+# plan's table was taken (at VCE = 1.0 V it is 8 to 16 mV higher, benches/devices.sp)
 VBE_V = {
     (-40, 1.0): 0.918, (25, 1.0): 0.870, (125, 1.0): 0.789,
     (-40, 2.0): 0.953, (25, 2.0): 0.908, (125, 2.0): 0.833,

@@ -32,3 +32,23 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         ngspice.pdk_root()
+
+
+def test_nan_figure_fails():
+    with pytest.raises(ValueError, match="not finite"):
+        ngspice.figures("tail_ma = nan\n", ["tail_ma"])
+
+
+def test_repeated_figure_with_two_values_fails():
+    with pytest.raises(ValueError, match="printed twice"):
+        ngspice.figures("tail_ma = 2.0\ntail_ma = 1.9\n", ["tail_ma"])
+
+
+def test_aborted_transient_raises(tmp_path):
+    deck = "* reports an abort\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho simulation(s) aborted\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        ngspice.run(deck, tmp_path / "aborted")
+
+
+def test_timestep_message_counts_as_failure():
+    assert ngspice.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-10")

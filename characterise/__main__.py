@@ -1,0 +1,73 @@
+"""python -m characterise --jobs N --out build/lib CORNER ..."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import decks, flow, liberty
+from .corners import LIMITS, pick
+from .decks import Setup
+from .flow import characterise
+from .lef import read_area
+from .netlist import check_subckt
+
+RAIL_CELLS = ["cml_fill_1", "cml_fill_2", "cml_fill_4", "cml_fill_8"]
+
+
+def arguments(argv: list[str] | None) -> argparse.Namespace:
+    parser = argparse.ArgumentParser(prog="python -m characterise")
+    parser.add_argument("corners", nargs="+", help="corner names from the limits file")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--out", type=Path, default=Path("build/lib"))
+    parser.add_argument("--work", type=Path, default=Path("build/characterise"), help="one folder per run below this")
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--netlist", type=Path, default=Path("build/extracted/cml_buf_1.spice"))
+    parser.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF abstracts")
+    bias = parser.add_mutually_exclusive_group()
+    bias.add_argument("--bias-netlist", type=Path, default=Path("build/extracted/cml_bias_1.spice"))
+    bias.add_argument("--ideal-vb", type=float, metavar="VOLTS",
+                      help="an ideal VB source in place of cml_bias_1, for trials before the bias cell exists")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return options
+
+
+def main(argv: list[str] | None = None) -> int:
+    options = arguments(argv)
+    corners = pick(options.corners, options.limits)
+    netlist = check_subckt(options.netlist, decks.CELL, decks.PORTS)
+    bias = None
+    if options.ideal_vb is None:
+        bias = check_subckt(options.bias_netlist, decks.BIAS_CELL, decks.BIAS_PORTS)
+    areas = {cell: read_area(options.lef, cell) for cell in [decks.CELL, decks.BIAS_CELL, *RAIL_CELLS]}
+    options.out.mkdir(parents=True, exist_ok=True)
+
+    for corner in corners:
+        started = time.monotonic()
+        setup = Setup(corner, netlist, bias, options.ideal_vb)
+        result = characterise(setup, options.work.resolve() / corner.name, options.jobs)
+        others = [liberty.Plain(decks.BIAS_CELL, areas[decks.BIAS_CELL], True, result.bias_leakage_w())]
+        others += [liberty.Plain(cell, areas[cell]) for cell in RAIL_CELLS]
+        path = options.out / f"glowswing_cml_{corner.name}.lib"
+        path.write_text(liberty.write(result, areas[decks.CELL], others))
+
+        # figures of the corner, the delay at an 8 ps input into one fan-out
+        delays = result.tables["Y"]["cell_rise"]
+        fan_out_of_one = delays[flow.SLEWS_S.index(8e-12)][flow.FANOUTS.index(1)]
+        print(f"{corner.name}: {path}, {result.runs} runs on {options.jobs} jobs")
+        print(f"tail_ma = {result.tail_a * 1e3:.4f}")
+        print(f"vb_v = {result.vb_v:.4f}")
+        print(f"swing_mv = {(result.states['A&!A_N'].y_v - result.states['A&!A_N'].y_n_v) * 1e3:.1f}")
+        print(f"capacitance_a_ff = {result.capacitance['A']['capacitance'] * 1e15:.3f}")
+        print(f"delay_fo1_ps = {fan_out_of_one * 1e12:.3f}")
+        print(f"run_time_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, RuntimeError) as error:
+        sys.exit(f"characterise: {error}")

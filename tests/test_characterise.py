@@ -1,0 +1,330 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from characterise import decks, flow, liberty
+from characterise.__main__ import main
+from characterise.corners import pick, read_corners
+from characterise.decks import Setup
+from characterise.flow import Job, run_all, run_job
+from characterise.lef import read_area
+from characterise.netlist import NetlistError, check_subckt
+from characterise.waves import MeasureError, Waves, crossing, levels, measure_edge, read_waves
+from glowswing import tech
+from glowswing.verilog import parse, read_table
+
+ROOT = Path(__file__).parents[1]
+SCHEMATIC = ROOT / "cdl" / "cml_buf_1.cdl"
+IDEAL_VB = 1.11
+
+
+def typical() -> decks.Corner:
+    return pick(["typ_3p00V_25C"], ROOT / "signoff" / "cml.limits.toml")[0]
+
+
+def schematic_setup() -> Setup:
+    return Setup(typical(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS), ideal_vb=IDEAL_VB)
+
+
+# corners
+
+def test_corners_from_limits():
+    corners = read_corners(ROOT / "signoff" / "cml.limits.toml")
+    slow = corners["slow_2p85V_125C"]
+    assert (slow.process, slow.vdd, slow.temp, slow.hbt, slow.res, slow.cap) == ("ss", 2.85, 125, "wcs", "wcs", "wcs")
+    assert (typical().vdd, typical().hbt) == (3.0, "typ")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="typ_9p99V_25C"):
+        pick(["typ_9p99V_25C"], ROOT / "signoff" / "cml.limits.toml")
+
+
+def test_corner_without_voltage_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(ValueError, match="vdd"):
+        read_corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_corners(tmp_path / "none.toml")
+
+
+# netlists
+
+def test_schematic_is_accepted():
+    assert check_subckt(SCHEMATIC, decks.CELL, decks.PORTS) == SCHEMATIC.resolve()
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="missing"):
+        check_subckt(tmp_path / "cml_buf_1.spice", decks.CELL, decks.PORTS)
+
+
+@pytest.mark.parametrize("old, new, complaint", [
+    (".subckt cml_buf_1", ".subckt cml_buf_2", "0 subcircuits"),
+    ("A A_N Y Y_N VB", "A_N A Y Y_N VB", "ports"),
+    (".ends cml_buf_1", "", "no .ends"),
+    ("XQ1 Y_N A EP VEE", "\x00\x07 Y_N A EP VEE", "unreadable"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, complaint):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    path = tmp_path / "cml_buf_1.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(NetlistError, match=complaint):
+        check_subckt(path, decks.CELL, decks.PORTS)
+
+
+def test_empty_subcircuit_fails(tmp_path):
+    path = tmp_path / "cml_buf_1.spice"
+    path.write_text(".subckt cml_buf_1 A A_N Y Y_N VB VCC VEE\n.ends cml_buf_1\n")
+    with pytest.raises(NetlistError, match="no device"):
+        check_subckt(path, decks.CELL, decks.PORTS)
+
+
+def test_cli_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="missing"):
+        main(["--netlist", str(tmp_path / "none.spice"), "--ideal-vb", "1.1", "--out", str(tmp_path),
+              "--limits", str(ROOT / "signoff" / "cml.limits.toml"), "typ_3p00V_25C"])
+
+
+def test_setup_needs_one_bias():
+    with pytest.raises(ValueError):
+        Setup(typical(), SCHEMATIC)
+    with pytest.raises(ValueError):
+        Setup(typical(), SCHEMATIC, SCHEMATIC, IDEAL_VB)
+
+
+# LEF areas
+
+def test_area_from_lef(tmp_path):
+    (tmp_path / "cml_fill_2.lef").write_text("MACRO cml_fill_2\n  SIZE 0.96 BY 22.68 ;\nEND cml_fill_2\n")
+    assert read_area(tmp_path, "cml_fill_2") == pytest.approx(21.7728)
+
+
+def test_lef_without_size_fails(tmp_path):
+    (tmp_path / "cml_fill_2.lef").write_text("MACRO cml_fill_2\n  CLASS CORE ;\nEND cml_fill_2\n")
+    with pytest.raises(ValueError, match="SIZE"):
+        read_area(tmp_path, "cml_fill_2")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_area(tmp_path, "cml_fill_2")
+
+
+# step count
+
+def test_step_limit():
+    slew = 2e-12
+    step = min(decks.MAX_STEP_S, decks.ramp_s(slew) / decks.STEPS_PER_RAMP)
+    room = decks.STEP_LIMIT * step - decks.LEAD_S - decks.ramp_s(slew) - decks.SETTLE_S
+    limit_f = room / decks.SETTLE_S_PER_F
+    decks.edge_window(slew, 0.99 * limit_f)
+    with pytest.raises(ValueError, match="steps"):
+        decks.edge_window(slew, 1.01 * limit_f)
+
+
+# waveforms
+
+def rc_waves(tau: float = 5e-12, swing: float = 0.3, stop: float = 200e-12) -> Waves:
+    """An ideal step of the input pair at 10 ps and an RC response of each output."""
+    t = np.linspace(0, stop, 20001)
+    step = (t >= 10e-12).astype(float)
+    grow = np.where(t >= 10e-12, 1 - np.exp(-(t - 10e-12) / tau), 0.0)
+    vdd = 3.0
+    zeros = np.zeros_like(t)
+    return Waves(t, {
+        "v(a)": vdd - swing + swing * step, "v(a_n)": vdd - swing * step,
+        "v(y)": vdd - swing + swing * grow, "v(y_n)": vdd - swing * grow,
+        "i(vvcc)": zeros, "i(va)": zeros, "i(va_n)": zeros,
+    })
+
+
+def test_rc_edge():
+    edge = measure_edge(rc_waves(), 0.2, 0.8)
+    assert edge.delay_s == pytest.approx(5e-12 * math.log(2), rel=1e-3)
+    assert edge.y_slew_s == pytest.approx(5e-12 * math.log(4), rel=1e-3)
+    assert edge.y_n_slew_s == pytest.approx(5e-12 * math.log(4), rel=1e-3)
+
+
+def test_first_crossing_is_taken():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert crossing(t, np.array([0.0, 1.0, 0.0, 1.0, 1.0]), 0.5) == pytest.approx(0.5)
+    assert crossing(t, np.array([0.0, 0.0, 1.0, 0.0, 1.0]), 0.5) == pytest.approx(1.5)
+
+
+def test_no_crossing_fails():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="never"):
+        crossing(t, np.zeros_like(t), 0.5)
+
+
+def test_swing_limit():
+    t = np.linspace(0, 100e-12, 101)
+    for swing, fails in ((0.99 * 0.1, True), (1.01 * 0.1, False)):
+        value = np.where(t > 10e-12, swing, 0.0)
+        if fails:
+            with pytest.raises(MeasureError, match="moved"):
+                levels(t, value, 10e-12)
+        else:
+            assert levels(t, value, 10e-12) == (0.0, swing)
+
+
+def test_settling_limit():
+    t = np.linspace(0, 100e-12, 1001)
+    # the last tenth of the run after 10 ps starts at 91 ps
+    for drift, fails in ((0.0102, True), (0.0098, False)):
+        value = np.where(t > 10e-12, 0.3, 0.0) + np.where(t > 95e-12, drift * 0.3, 0.0)
+        if fails:
+            with pytest.raises(MeasureError, match="still moves"):
+                levels(t, value, 10e-12)
+        else:
+            levels(t, value, 10e-12)
+
+
+def test_unswitched_output_fails():
+    waves = rc_waves()
+    waves.signals["v(y)"] = np.full_like(waves.time, 2.85)
+    with pytest.raises(MeasureError):
+        measure_edge(waves, 0.2, 0.8)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_waves(tmp_path / "wave.txt", decks.WAVE_VECTORS)
+
+
+def test_empty_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time " + " ".join(decks.WAVE_VECTORS) + "\n")
+    with pytest.raises(MeasureError, match="no waveform"):
+        read_waves(path, decks.WAVE_VECTORS)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = [" ".join(["0"] * 8), " ".join(["1e-12"] * 7 + ["nan?"]), " ".join(["2e-12"] * 8)]
+    path.write_text(" time " + " ".join(decks.WAVE_VECTORS) + "\n" + "\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        read_waves(path, decks.WAVE_VECTORS)
+
+
+# picking the greater capacitance
+
+def charges(rise_a, fall_a, rise_a_n, fall_a_n):
+    swing = decks.SWING_V
+    rise = flow.Edge(1e-12, 1e-12, 1e-12, rise_a * swing, -fall_a_n * swing)
+    fall = flow.Edge(1e-12, 1e-12, 1e-12, -fall_a * swing, rise_a_n * swing)
+    return flow.capacitances(rise, fall)
+
+
+@pytest.mark.parametrize("rise, fall", [(8e-15, 7e-15), (7e-15, 8e-15)])
+def test_capacitance_takes_greater(rise, fall):
+    table = charges(rise, fall, fall, rise)
+    for pin in ("A", "A_N"):
+        assert table[pin]["capacitance"] == pytest.approx(8e-15)
+    assert table["A"]["rise"] == pytest.approx(rise)
+    assert table["A_N"]["fall"] == pytest.approx(rise)
+
+
+def test_negative_capacitance_fails():
+    with pytest.raises(MeasureError, match="capacitance"):
+        charges(8e-15, -1e-16, 8e-15, 8e-15)
+
+
+def test_load_unit_rounds():
+    assert flow.load_unit(8.053e-15) == pytest.approx(8.1e-15)
+    assert flow.load_unit(8.049e-15) == pytest.approx(8.0e-15)
+    assert flow.load_unit(0.01e-15) == pytest.approx(0.1e-15)
+
+
+# ngspice runs that give no figure
+
+def test_log_without_figures_fails(tmp_path):
+    deck = "* nothing printed\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(ValueError, match="missing"):
+        run_job(Job(tmp_path / "static", deck, "static"))
+
+
+def test_run_without_waveform_fails(tmp_path):
+    deck = "* no waveform written\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="missing"):
+        run_job(Job(tmp_path / "edge", deck, "edge"))
+
+
+# hand calculations on the schematic, at the typical corner with an ideal VB
+
+def strip_ohm(width_um: float, length_um: float) -> float:
+    return tech.RPPD_SHEET_OHM * length_um / (width_um + tech.RPPD_WIDTH_BIAS_UM) + 2 * tech.RPPD_HEAD_OHM_UM / width_um
+
+
+@pytest.fixture(scope="module")
+def schematic_runs(tmp_path_factory):
+    work = tmp_path_factory.mktemp("characterise")
+    setup = schematic_setup()
+    loads = [32e-15, 128e-15]
+    jobs = [Job(work / "static", decks.static(setup, True), "static"),
+            Job(work / "rise", decks.edge(setup, True, 8e-12, 5e-15), "edge"),
+            Job(work / "fall", decks.edge(setup, False, 8e-12, 5e-15), "edge")]
+    jobs += [Job(work / f"load_{k}", decks.edge(setup, True, 2e-12, load), "edge") for k, load in enumerate(loads)]
+    static, rise, fall, *edges = run_all(jobs, 2)
+    return {"static": static, "capacitance": flow.capacitances(rise, fall), "loads": loads, "edges": edges}
+
+
+def test_tail_current_by_hand(schematic_runs):
+    # RE is four strips of 0.6 x 0.665 um in parallel, VBE is taken at 2 mA and 25 C
+    emitter_ohm = strip_ohm(0.6, 0.665) / 4
+    hand_a = (IDEAL_VB - tech.VBE_V[(25, 2.0)]) / emitter_ohm
+    assert schematic_runs["static"]["supply_a"] == pytest.approx(hand_a, rel=0.12)
+
+
+def test_input_capacitance_by_hand(schematic_runs):
+    # npn13G2 at Nx = 1 from the kit's VBIC card: base-emitter depletion (cje, cbeo), the diffusion charge
+    # tf * I over the swing, and the base-collector capacitances (cjc, cbco, cjep) seen across twice the swing
+    # because the collector falls as the base rises
+    quarter = 0.25
+    base_emitter = 8.418e-15 * quarter ** 0.975 + 8.0e-16 * quarter ** 0.975
+    diffusion = 2.08e-13 * schematic_runs["static"]["supply_a"] / decks.SWING_V
+    base_collector = 1.53e-15 * quarter + 2.36e-15 * quarter + 3.56e-15 * quarter
+    hand_f = base_emitter + diffusion + 2 * base_collector
+    measured = schematic_runs["capacitance"]["A"]["capacitance"]
+    assert 0.6 < measured / hand_f < 1.6
+
+
+def test_delay_slope_by_hand(schematic_runs):
+    # each output is RL against its load, and the pair crosses at half swing, so delay grows by ln 2 RL C
+    load_ohm = strip_ohm(0.5, 1.2) / 5
+    near, far = schematic_runs["edges"]
+    slope = (far.delay_s - near.delay_s) / (schematic_runs["loads"][1] - schematic_runs["loads"][0])
+    assert slope == pytest.approx(math.log(2) * load_ohm, rel=0.3)
+
+
+# the written Liberty
+
+def test_liberty_tables_in_nanoseconds(tmp_path):
+    setup = schematic_setup()
+    result = flow.Result(setup)
+    result.states = {state: flow.Static(1.9e-3, 0.0, IDEAL_VB, 3.0, 2.7) for state in flow.STATES}
+    result.capacitance = {pin: {"rise": 8e-15, "fall": 7e-15, "capacitance": 8e-15} for pin in ("A", "A_N")}
+    result.slews_s = [2e-12, 8e-12]
+    result.loads_f = [4e-15, 16e-15]
+    names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    result.tables = {pin: {name: [[1e-12, 2e-12], [3e-12, 4e-12]] for name in names} for pin in ("Y", "Y_N")}
+    text = liberty.write(result, 108.864, [liberty.Plain("cml_fill_1", 10.8864)])
+    assert text.startswith("/* Generated by the characteriser")
+    library = parse(text)
+    buffer = library.child("cell", "cml_buf_1")
+    arc = buffer.child("pin", "Y").child("timing")
+    table = read_table(arc, "cell_rise")
+    assert table.index_1 == [0.002, 0.008]
+    assert table.index_2 == [0.004, 0.016]
+    assert table.values == [[0.001, 0.002], [0.003, 0.004]]
+    assert float(buffer.child("pin", "A").attributes["capacitance"]) == pytest.approx(0.008)
+    assert float(buffer.attributes["cell_leakage_power"]) == pytest.approx(5700)
+    assert library.child("cell", "cml_fill_1").attributes["area"] == "10.8864"
