@@ -32,6 +32,9 @@ CLASSES = {
 
 RAILS = {"VCC": "POWER", "VEE": "GROUND"}
 
+# device marker of the kit's npn13G2
+TRANS = (26, 0)
+
 # VB is written as a signal input, so OpenROAD links it by name from the block's
 # netlist like any other net. As USE POWER it would be taken for a supply by the
 # grid generator and by global connections, which VB is not.
@@ -156,6 +159,7 @@ def read_cell(path: Path, name: str) -> Abstract:
             raise LefError(f"{name}: {error}") from error
 
     # pins and obstructions
+    devices = region(TRANS).merged()
     pins: dict[str, Pin] = {}
     obstructions: dict[str, list[db.Box]] = {}
     for metal, (drawing, pin_layer, text_layer) in METALS.items():
@@ -178,13 +182,19 @@ def read_cell(path: Path, name: str) -> Abstract:
             for i in hits:
                 if named.setdefault(i, label) != label:
                     raise LefError(f"{name}: one {metal} pin shape carries both {named[i]} and {label}")
+        # The kit's DRC needs the npn13G2's own emitter pin shape to know the
+        # device, so an unlabelled pin shape wholly inside a TRANS marker is metal.
+        pinned = db.Region()
         for i, polygon in enumerate(polygons):
             if i not in named:
+                if (db.Region(polygon) - devices).is_empty():
+                    continue
                 raise LefError(f"{name}: a {metal} pin shape at {polygon.bbox()} dbu has no label")
             pin = pins.setdefault(named[i], Pin(named[i]))
             pin.rects.setdefault(metal, []).extend(_boxes(db.Region(polygon), name, metal))
+            pinned.insert(polygon)
 
-        rest = drawn - pin_region
+        rest = drawn - pinned
         if not rest.is_empty():
             obstructions[metal] = _boxes(rest, name, metal)
 

@@ -26,13 +26,21 @@ VCC_Y = ROW_HEIGHT
 # at the process extremes Metal1 takes up to 38 %, which keeps it under 1 mA/um.
 RAIL_SEGMENT_MAX_MA = 2.6
 
-# Via1-Metal2-Via2 stitches, two cuts high, on tracks 0, 4, 8 ... of every cell
+# Via1-Metal2-Via2 stitches on tracks 1, 5, 9 ... of every cell. A row shares
+# each rail with the flipped row beside it, so a cell draws its cuts and Metal2
+# only in its own half of a rail, RAIL_EDGE_CLEARANCE from the edge, where they
+# can never meet the other row's at less than the Via1 and Metal2 spacings. The
+# pad is wide and low, so that Metal2 dropping onto VB above it keeps 0.21 um,
+# and it keeps clear of the cell's sides, so cells 0.96 um wide have no stitch.
 STITCH_PITCH = 1.92
-STITCH_OFFSET = TRACK_OFFSET
+STITCH_OFFSET = TRACK_OFFSET + TRACK_PITCH
 VIA_SIZE = 0.19
-STITCH_VIA_Y = (-0.22, 0.22)
-STITCH_METAL2_WIDTH = 0.20
-STITCH_METAL2_HEIGHT = 0.73
+RAIL_EDGE_CLEARANCE = 0.11
+STITCH_VIA1_Y = 0.26
+STITCH_VIA2_Y = (0.26,)
+STITCH_METAL2_WIDTH = 0.42
+STITCH_METAL2_Y = (RAIL_EDGE_CLEARANCE, 0.46)
+STITCH_SIDE_CLEARANCE = round(STITCH_METAL2_WIDTH / 2 + 0.105, 6)
 
 # Bias rail. It keeps 0.22 um from the 1 um VEE Metal1, the kit's spacing for
 # metal wider than 0.3 um over a parallel run of more than 1 um.
@@ -85,8 +93,8 @@ def track_x(track: int) -> float:
 def stitch_x(sites: int) -> list[float]:
     """Centres of the rail stitches in a cell of the given number of sites."""
     width = sites * SITE_WIDTH
-    count = math.ceil((width - STITCH_OFFSET) / STITCH_PITCH - 1e-9)
-    return [round(STITCH_OFFSET + STITCH_PITCH * i, 6) for i in range(count)]
+    count = math.floor((width - STITCH_SIDE_CLEARANCE - STITCH_OFFSET) / STITCH_PITCH + 1e-9) + 1
+    return [round(STITCH_OFFSET + STITCH_PITCH * i, 6) for i in range(max(count, 0))]
 
 
 def _rail(component: gf.Component, name: str, y: float, width: float) -> None:
@@ -99,18 +107,17 @@ def _rail(component: gf.Component, name: str, y: float, width: float) -> None:
     for layer in (tech.METAL3, tech.METAL3_PIN):
         _rect(component, layer, 0, y - half3, width, y + half3)
 
-    # stitches
+    # stitches, in the cell's own half of the rail
     sites = round(width / SITE_WIDTH)
     half_via = VIA_SIZE / 2
+    inward = 1 if y == VEE_Y else -1
     for x in stitch_x(sites):
-        _rect(
-            component, tech.METAL2,
-            x - STITCH_METAL2_WIDTH / 2, y - STITCH_METAL2_HEIGHT / 2,
-            x + STITCH_METAL2_WIDTH / 2, y + STITCH_METAL2_HEIGHT / 2,
-        )
-        for dy in STITCH_VIA_Y:
-            for layer in (tech.VIA1, tech.VIA2):
-                _rect(component, layer, x - half_via, y + dy - half_via, x + half_via, y + dy + half_via)
+        low, high = sorted(y + inward * offset for offset in STITCH_METAL2_Y)
+        _rect(component, tech.METAL2, x - STITCH_METAL2_WIDTH / 2, low, x + STITCH_METAL2_WIDTH / 2, high)
+        cuts = [(tech.VIA1, STITCH_VIA1_Y)] + [(tech.VIA2, offset) for offset in STITCH_VIA2_Y]
+        for layer, offset in cuts:
+            centre = y + inward * offset
+            _rect(component, layer, x - half_via, centre - half_via, x + half_via, centre + half_via)
 
     # labels and port
     component.add_label(name, position=(width / 2, y), layer=tech.METAL1_TEXT)

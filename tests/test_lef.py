@@ -284,6 +284,24 @@ def test_pin_with_no_label(tmp_path):
     fails(tmp_path, cell, "has no label")
 
 
+def test_device_pin_inside_its_marker_is_metal(tmp_path):
+    cell = Cell().row(2)
+    cell.box(lef.TRANS, 0.1, 2.8, 0.4, 4.2)
+    cell.box(tech.METAL2, 0.14, 3.0, 0.34, 4.0).box(tech.METAL2_PIN, 0.14, 3.0, 0.34, 4.0)
+    errors, target = write_one(tmp_path, cell)
+    assert errors == []
+    text = target.read_text()
+    assert "PIN " not in text.replace("PIN VEE", "").replace("PIN VCC", "").replace("PIN VB", "")
+    assert "RECT 0.14 3 0.34 4 ;" in text
+
+
+def test_device_pin_reaching_out_of_its_marker_fails(tmp_path):
+    cell = Cell().row(2)
+    cell.box(lef.TRANS, 0.1, 2.8, 0.4, 3.5)
+    cell.box(tech.METAL2, 0.14, 3.0, 0.34, 4.0).box(tech.METAL2_PIN, 0.14, 3.0, 0.34, 4.0)
+    fails(tmp_path, cell, "has no label")
+
+
 def test_label_on_no_pin_shape(tmp_path):
     cell = Cell().row(2)
     cell.pin("Metal2", "A", 0.14, 3.0, 0.34, 4.0)

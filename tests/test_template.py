@@ -78,20 +78,27 @@ def test_rail_labels_sit_on_their_rails():
     assert found == {"VEE": [0.0, 0.0], "VCC": [22.68, 22.68], "VB": [0.87]}
 
 
-@pytest.mark.parametrize("sites, count", [(1, 1), (4, 1), (5, 2), (8, 2), (9, 3)])
+@pytest.mark.parametrize("sites, count", [(1, 0), (2, 0), (3, 1), (4, 1), (5, 1), (8, 2), (9, 2), (28, 7)])
 def test_stitches_every_1p92(sites, count):
     assert len(template.stitch_x(sites)) == count
     component = framed(sites)
-    assert len(boxes(component, tech.VIA1)) == 4 * count
-    assert len(boxes(component, tech.VIA2)) == 4 * count
+    assert len(boxes(component, tech.VIA1)) == 2 * count
+    assert len(boxes(component, tech.VIA2)) == 2 * len(template.STITCH_VIA2_Y) * count
     assert len(boxes(component, tech.METAL2)) == 2 * count
 
 
-def test_stitch_metal2_meets_min_area_and_abuts_clean():
-    assert template.STITCH_METAL2_WIDTH * template.STITCH_METAL2_HEIGHT >= template.METAL2_MIN_AREA
-    # stitches of two abutting one-site cells are one site apart
-    assert template.SITE_WIDTH - template.STITCH_METAL2_WIDTH >= 0.21
-    assert template.SITE_WIDTH - template.VIA_SIZE >= 0.22
+def test_stitches_keep_to_their_own_half_and_side():
+    bottom, top = template.STITCH_METAL2_Y
+    assert (top - bottom) * template.STITCH_METAL2_WIDTH >= template.METAL2_MIN_AREA
+    # a flipped row's stitches sit mirrored about the shared edge
+    assert 2 * bottom >= 0.21
+    assert 2 * (template.STITCH_VIA1_Y - template.VIA_SIZE / 2) >= 0.22
+    for sites in range(1, 30):
+        for x in template.stitch_x(sites):
+            assert x - template.STITCH_METAL2_WIDTH / 2 >= 0.105 - 1e-9
+            assert sites * template.SITE_WIDTH - x - template.STITCH_METAL2_WIDTH / 2 >= 0.105 - 1e-9
+    # Metal2 dropping onto VB from above keeps its spacing to the pad
+    assert template.VB_TRACK[0] - 0.05 - top >= 0.21 - 1e-9
 
 
 def test_vb_keeps_wide_metal_spacing_to_vee():
@@ -177,8 +184,7 @@ def test_fill_cells_hold_rails_only(tmp_path, name, sites):
     top = layout.top_cell()
     assert top.dbbox().width() == pytest.approx(sites * template.SITE_WIDTH)
     drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes() if not top.shapes(i).is_empty()}
-    assert drawn == {
-        tech.PR_BOUNDARY, tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT, tech.VIA1, tech.METAL2,
-        tech.VIA2, tech.METAL3, tech.METAL3_PIN, tech.METAL3_TEXT,
-    }
+    rails = {tech.PR_BOUNDARY, tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT, tech.METAL3, tech.METAL3_PIN, tech.METAL3_TEXT}
+    stitches = {tech.VIA1, tech.METAL2, tech.VIA2} if template.stitch_x(sites) else set()
+    assert drawn == rails | stitches
 

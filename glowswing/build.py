@@ -1,0 +1,40 @@
+"""Write the GDS of named cells: python -m glowswing.build --gds DIR CELL..."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from glowswing.cells.buf import cml_buf_1
+from glowswing.cells.fill import cml_fill_1, cml_fill_2, cml_fill_4, cml_fill_8
+from glowswing.cells.gallery import cml_primitives
+
+CELLS = {
+    "cml_buf_1": cml_buf_1,
+    "cml_primitives": cml_primitives,
+    "cml_fill_1": cml_fill_1,
+    "cml_fill_2": cml_fill_2,
+    "cml_fill_4": cml_fill_4,
+    "cml_fill_8": cml_fill_8,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m glowswing.build")
+    parser.add_argument("--gds", required=True, type=Path, help="folder for CELL.gds")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    arguments = parser.parse_args(argv)
+
+    unknown = [name for name in arguments.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    arguments.gds.mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells:
+        component = CELLS[name]()
+        if component.name != name:
+            raise RuntimeError(f"generator of {name} names its cell {component.name}")
+        component.write_gds(arguments.gds / f"{name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

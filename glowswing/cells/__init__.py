@@ -1,0 +1,1 @@
+"""Row cells and the primitives gallery."""
