@@ -1,0 +1,48 @@
+"""Each planted fault applies to a copy of the generators and the faulted build completes."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_there_are_faults():
+    assert PATCHES
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_patch_says_it_is_a_test_bug(patch):
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_faulted_build_completes(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "glowswing", copy / "glowswing", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    script = (
+        "from glowswing.cells.buf import cml_buf_1\n"
+        f"cml_buf_1().write_gds({str(tmp_path / 'cml_buf_1.gds')!r})\n"
+    )
+    env = dict(os.environ, PYTHONPATH=str(copy), PDK="ihp-sg13g2")
+    built = subprocess.run([sys.executable, "-c", script], cwd=copy, env=env, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr[-2000:]
+    assert (tmp_path / "cml_buf_1.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_garbled_patch_does_not_apply(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "glowswing", copy / "glowswing", ignore=shutil.ignore_patterns("__pycache__"))
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text(patch.read_text().replace("@@ -", "@@ -9", 1).replace("     ", "\t", 3))
+    applied = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(garbled)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode != 0
