@@ -1,5 +1,6 @@
 """Each cml_primitives instance, as extracted, against the parameters it was drawn for."""
 
+import ast
 import os
 import re
 import sys
@@ -10,35 +11,50 @@ from pathlib import Path
 from glowswing import ngspice
 
 GALLERY = "cml_primitives"
+ROOT = Path(__file__).resolve().parent.parent
 TERMINALS = {
-    "load_pair": ("P", "N1", "N2"),
-    "tail_source": ("C", "B", "E"),
-    "emitter_follower": ("C", "B", "E"),
+    "hbt": ("C", "B", "E"),
     "hbt_pair": ("C1", "C2", "B1", "B2", "E"),
+    "tail_source": ("C", "B", "E"),
+    "load_pair": ("P", "N1", "N2"),
+    "emitter_follower": ("C", "B", "E"),
 }
-PARAMETERS = {
-    "load_pair": ("r_ohm",),
-    "tail_source": ("nx", "re_ohm", "current_ma"),
-    "emitter_follower": ("nx", "pulldown_ohm"),
+REQUIRED = {
+    "hbt": ("nx",),
     "hbt_pair": ("nx",),
+    "tail_source": ("nx", "re_ohm", "current_ma"),
+    "load_pair": ("r_ohm",),
+    "emitter_follower": ("nx", "pulldown_ohm"),
 }
-NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+OPTIONAL = {
+    "hbt": (),
+    "hbt_pair": ("dummies",),
+    "tail_source": ("kind",),
+    "load_pair": ("strips", "kind", "current_ma", "width_um"),
+    "emitter_follower": ("current_ma",),
+}
+MINIMUM_COUNTS = {"nx": 1, "strips": 1, "dummies": 0}
+RESISTOR_KINDS = ("rppd", "rsil")
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 # test conditions
 TYPICAL_VDD = 3.0
 TYPICAL_TEMP = 25
 SENSE_V = 0.1
 FOLLOWER_DROP_V = 0.15
-PAIR_BASE_DROP_V = 0.5
-PAIR_MA_PER_NX = 1.0
+HBT_MA_PER_NX = 1.0
 
 
 @dataclass
 class Instance:
     name: str
-    kind: str
+    primitive: str
     ports: dict[str, str]
-    parameters: dict[str, float]
+    parameters: dict[str, float | int | str]
+
+    @property
+    def node(self) -> str:
+        return self.name.lower()
 
 
 @dataclass
@@ -58,40 +74,130 @@ class Error:
         return abs(self.signed_percent)
 
 
-# description and netlist
+# description
 
-def read_description(text: str) -> tuple[list[Instance], list[str]]:
-    """Instances and grounded ports of the gallery; anything incomplete raises."""
+def check_parameters(name: str, primitive: str, given: object) -> dict[str, float | int | str]:
+    """The parameters of one instance, each of a known name and a legal value."""
+    if not isinstance(given, dict):
+        raise ValueError(f"{name}: parameters must be a table")
+    known = REQUIRED[primitive] + OPTIONAL[primitive]
+    unknown = sorted(set(given) - set(known))
+    if unknown:
+        raise ValueError(f"{name}: {primitive} takes no parameter {', '.join(unknown)}")
+    missing = [key for key in REQUIRED[primitive] if key not in given]
+    if missing:
+        raise ValueError(f"{name}: {primitive} needs {', '.join(missing)}")
+    for key, value in given.items():
+        if key == "kind":
+            if value not in RESISTOR_KINDS:
+                raise ValueError(f"{name}: resistor kind {value!r} is not one of {', '.join(RESISTOR_KINDS)}")
+        elif key in MINIMUM_COUNTS:
+            if isinstance(value, bool) or not isinstance(value, int) or value < MINIMUM_COUNTS[key]:
+                raise ValueError(f"{name}: {key} must be an integer of at least {MINIMUM_COUNTS[key]}, got {value!r}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"{name}: {key} must be a positive number, got {value!r}")
+    return dict(given)
+
+
+def read_description(text: str) -> tuple[list[Instance], list[str], str]:
+    """Instances, grounded ports and gallery source of a description; anything incomplete raises."""
     data = tomllib.loads(text)
-    ground = [port.lower() for port in data.get("ground", [])]
+    unknown = sorted(set(data) - {"gallery", "ground", "instance"})
+    if unknown:
+        raise ValueError(f"the description has unknown keys {', '.join(unknown)}")
+    ground = [str(port).lower() for port in data.get("ground", [])]
+    source = data.get("gallery", "")
+    if not isinstance(source, str):
+        raise ValueError("gallery must be the path of the gallery's generator")
+
     instances = []
     for entry in data.get("instance", []):
-        name = str(entry.get("name", "")).lower()
-        kind = entry.get("kind", "")
+        name = str(entry.get("name", ""))
+        primitive = entry.get("primitive", "")
         if not NAME.match(name):
             raise ValueError(f"instance name {name!r} is not a plain identifier")
-        if kind not in TERMINALS:
-            raise ValueError(f"{name}: kind {kind!r} is not one of {sorted(TERMINALS)}")
+        if primitive not in TERMINALS:
+            raise ValueError(f"{name}: primitive {primitive!r} is not one of {', '.join(TERMINALS)}")
+        unknown = sorted(set(entry) - {"name", "primitive", "ports", "parameters"})
+        if unknown:
+            raise ValueError(f"{name}: unknown keys {', '.join(unknown)}")
         given = entry.get("ports", {})
         if not isinstance(given, dict):
             raise ValueError(f"{name}: ports must be a table of terminal = port")
         ports = {terminal.upper(): str(port).lower() for terminal, port in given.items()}
-        if set(ports) != set(TERMINALS[kind]):
-            raise ValueError(f"{name}: ports {sorted(ports)} differ from {list(TERMINALS[kind])}")
-        parameters = {}
-        for key in PARAMETERS[kind]:
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise ValueError(f"{name}: {key} must be a positive number, got {value!r}")
-            parameters[key] = float(value)
-        instances.append(Instance(name, kind, ports, parameters))
+        if set(ports) != set(TERMINALS[primitive]):
+            raise ValueError(f"{name}: ports {sorted(ports)} differ from {list(TERMINALS[primitive])}")
+        parameters = check_parameters(name, primitive, entry.get("parameters", {}))
+        instances.append(Instance(name, primitive, ports, parameters))
+
     if not instances:
         raise ValueError("the description lists no instance")
-    names = [instance.name for instance in instances]
+    names = [instance.node for instance in instances]
     if len(set(names)) != len(names):
         raise ValueError("an instance name is used twice")
-    return instances, ground
+    return instances, ground, source
 
+
+def gallery_table(source: str) -> list[tuple[str, str, dict]]:
+    """The INSTANCES table of the gallery's generator, read from its source without importing it.
+
+    Importing the generator loads the ihp PDK, which takes about 40 s, so the table is read
+    as literals; a table that is not written as plain literals raises.
+    """
+    tree = ast.parse(source)
+    table = None
+    for node in tree.body:
+        targets = node.targets if isinstance(node, ast.Assign) else [node.target] if isinstance(node, ast.AnnAssign) else []
+        if any(isinstance(target, ast.Name) and target.id == "INSTANCES" for target in targets):
+            if table is not None:
+                raise ValueError("the gallery assigns INSTANCES twice")
+            table = node.value
+    if not isinstance(table, (ast.Tuple, ast.List)):
+        raise ValueError("the gallery has no INSTANCES table of literals")
+
+    rows = []
+    for row in table.elts:
+        if not isinstance(row, ast.Tuple) or len(row.elts) != 3:
+            raise ValueError(f"gallery row at line {row.lineno} is not (name, primitive, parameters)")
+        name_node, primitive_node, parameters_node = row.elts
+        if isinstance(primitive_node, ast.Attribute):
+            primitive = primitive_node.attr
+        elif isinstance(primitive_node, ast.Name):
+            primitive = primitive_node.id
+        else:
+            raise ValueError(f"gallery row at line {row.lineno} names no primitive")
+        name = ast.literal_eval(name_node)
+        parameters = ast.literal_eval(parameters_node)
+        if not isinstance(name, str) or not isinstance(parameters, dict):
+            raise ValueError(f"gallery row at line {row.lineno} is not (name, primitive, parameters)")
+        rows.append((name, primitive, parameters))
+    return rows
+
+
+def check_gallery(instances: list[Instance], ground: list[str], rows: list[tuple[str, str, dict]]) -> None:
+    """The description holds exactly the gallery's instances, primitives, parameters and port labels."""
+    described = {instance.name: instance for instance in instances}
+    drawn = {name: (primitive, parameters) for name, primitive, parameters in rows}
+    if len(drawn) != len(rows):
+        raise ValueError("the gallery uses an instance name twice")
+    missing = [name for name in drawn if name not in described]
+    extra = [name for name in described if name not in drawn]
+    if missing or extra:
+        raise ValueError(f"the description misses gallery instances {missing} and has {extra} that are not drawn")
+    for name, (primitive, parameters) in drawn.items():
+        instance = described[name]
+        if instance.primitive != primitive:
+            raise ValueError(f"{name} is a {primitive} in the gallery and a {instance.primitive} in the description")
+        if instance.parameters != parameters:
+            raise ValueError(f"{name} is drawn with {parameters} and described with {instance.parameters}")
+        labels = {terminal: f"{name}_{terminal}".lower() for terminal in TERMINALS[primitive]}
+        if instance.ports != labels:
+            raise ValueError(f"{name}: the gallery labels its ports {sorted(labels.values())}")
+    if ground != ["vee"]:
+        raise ValueError("the gallery grounds VEE alone")
+
+
+# netlist
 
 def gallery_ports(netlist: str) -> list[str]:
     """Ports of the gallery subckt, continuation lines joined."""
@@ -134,7 +240,7 @@ def check_ports(instances: list[Instance], ground: list[str], ports: list[str]) 
 
 # decks
 
-def deck_head(title: str, header: Path, netlist: Path, ports: list[str], vdd: float) -> list[str]:
+def deck_head(title: str, header: Path, netlist: Path, ports: list[str], ground: list[str], vdd: float) -> list[str]:
     return [
         f"* {title}",
         f".include {header}",
@@ -142,97 +248,108 @@ def deck_head(title: str, header: Path, netlist: Path, ports: list[str], vdd: fl
         "",
         f"VCC vcc 0 {vdd}",
         f"xgallery {' '.join(ports)} {GALLERY}",
-    ]
+        "",
+        "* grounded ports",
+    ] + [f"VG_{port} {port} 0 0" for port in ground]
 
 
-def resistance_deck(instances: list[Instance], ground: list[str], head: list[str]) -> tuple[str, list[str]]:
+def control(prints: list[tuple[str, str]]) -> list[str]:
+    # An npn13G2 at zero bias hands its thermal limiter a NaN on the first plain Newton step,
+    # and the shorted dummies can then read as a singular matrix, so start at gmin stepping.
+    lines = ["", ".options noopiter", ".control", "set num_threads=1", "op"]
+    for name, expression in prints:
+        lines += [f"let {name} = {expression}", f"print {name}"]
+    return lines + [".endc", ".end"]
+
+
+def resistance_deck(instances: list[Instance], head: list[str]) -> tuple[str, list[str]]:
     """Every HBT off with its base at VEE, and SENSE_V across each resistor from its far end."""
-    lines = head + ["", "* grounded ports"] + [f"VG_{port} {port} 0 0" for port in ground]
-    names = []
+    lines = list(head)
+    prints = []
     for instance in instances:
-        ports = instance.ports
+        name, ports = instance.node, instance.ports
         lines += ["", f"* {instance.name}"]
-        if instance.kind == "load_pair":
-            lines.append(f"VP_{instance.name} {ports['P']} 0 0")
+        if instance.primitive == "load_pair":
+            lines.append(f"VP_{name} {ports['P']} 0 0")
             for side in ("N1", "N2"):
-                lines.append(f"VS_{instance.name}_{side} {ports[side]} 0 {SENSE_V}")
-                names.append(f"{instance.name}_{side.lower()}_a")
-        elif instance.kind in ("tail_source", "emitter_follower"):
-            lines.append(f"VB_{instance.name} {ports['B']} 0 0")
-            lines.append(f"VC_{instance.name} {ports['C']} 0 {SENSE_V}")
-            lines.append(f"VS_{instance.name}_E {ports['E']} 0 {SENSE_V}")
-            names.append(f"{instance.name}_e_a")
+                lines.append(f"VS_{name}_{side} {ports[side]} 0 {SENSE_V}")
+                prints.append((f"{name}_{side.lower()}_a", f"-i(vs_{name}_{side})"))
+        elif instance.primitive in ("tail_source", "emitter_follower"):
+            lines += [
+                f"VB_{name} {ports['B']} 0 0",
+                f"VC_{name} {ports['C']} 0 {SENSE_V}",
+                f"VS_{name}_E {ports['E']} 0 {SENSE_V}",
+            ]
+            prints.append((f"{name}_e_a", f"-i(vs_{name}_e)"))
         else:
-            for terminal in TERMINALS["hbt_pair"]:
-                lines.append(f"V{terminal}_{instance.name} {ports[terminal]} 0 0")
-
-    lines += ["", ".control", "set num_threads=1", "op"]
-    for name in names:
-        source = "vs_" + name[: -len("_a")]
-        lines += [f"let {name} = -i({source})", f"print {name}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+            lines += [f"V{terminal}_{name} {ports[terminal]} 0 0" for terminal in TERMINALS[instance.primitive]]
+    return "\n".join(lines + control(prints)) + "\n", [name for name, _ in prints]
 
 
-def active_deck(instances: list[Instance], ground: list[str], head: list[str], vdd: float) -> tuple[str, list[str]]:
-    """Tails, followers and pairs in operation, each beside an ideal reference of its parameters."""
-    lines = head + ["", "* grounded ports"] + [f"VG_{port} {port} 0 0" for port in ground]
+def reference_hbt(name: str, nx: int, current: float, re_ohm: float | None) -> list[str]:
+    """A diode-connected npn13G2 fed current, with an ideal RE; ref_NAME is its base and drive_NAME copies it.
+
+    The device under test takes its base from ref_NAME and its collector from drive_NAME, so it
+    sits at the reference's VBE and VCE and should carry the reference's collector current.
+    """
+    emitter = f"refe_{name}" if re_ohm else "0"
+    lines = [
+        f"IR_{name} 0 ref_{name} {current:.6g}",
+        f"VR_{name} ref_{name} refc_{name} 0",
+        f"XR_{name} refc_{name} ref_{name} {emitter} 0 npn13G2 Nx={nx}",
+        f"EC_{name} drive_{name} 0 ref_{name} 0 1",
+    ]
+    if re_ohm:
+        lines.append(f"RR_{name} refe_{name} 0 {re_ohm:.6g}")
+    return lines
+
+
+def active_deck(instances: list[Instance], head: list[str], vdd: float) -> tuple[str, list[str]]:
+    """HBTs, tails and followers in operation, each beside an ideal reference of its parameters."""
+    lines = list(head)
     prints: list[tuple[str, str]] = []
     for instance in instances:
-        name, ports, values = instance.name, instance.ports, instance.parameters
-        nx = int(values.get("nx", 1))
-        lines += ["", f"* {name}"]
-        if instance.kind == "load_pair":
-            lines += [f"VP_{name} {ports['P']} 0 0", f"VN1_{name} {ports['N1']} 0 0", f"VN2_{name} {ports['N2']} 0 0"]
+        name, ports, values = instance.node, instance.ports, instance.parameters
+        lines += ["", f"* {instance.name}"]
+        if instance.primitive == "load_pair":
+            lines += [f"V{terminal}_{name} {ports[terminal]} 0 0" for terminal in TERMINALS["load_pair"]]
 
-        elif instance.kind == "tail_source":
-            # The reference is forced to the nominal current through an ideal RE, and the tail's
-            # collector follows the reference's, so both sit at the same VCE.
-            current = values["current_ma"] * 1e-3
+        elif instance.primitive == "tail_source":
+            lines += reference_hbt(name, values["nx"], values["current_ma"] * 1e-3, values["re_ohm"])
+            lines += [f"VB_{name} {ports['B']} ref_{name} 0", f"VC_{name} drive_{name} {ports['C']} 0"]
+            prints += [(f"{name}_ic_a", f"i(vc_{name})"), (f"{name}_ref_ic_a", f"i(vr_{name})")]
+
+        elif instance.primitive == "hbt":
+            lines += reference_hbt(name, values["nx"], HBT_MA_PER_NX * values["nx"] * 1e-3, None)
             lines += [
-                f"IR_{name} 0 ref_{name} {current:.6g}",
-                f"VR_{name} ref_{name} refc_{name} 0",
-                f"XR_{name} refc_{name} ref_{name} refe_{name} 0 npn13G2 Nx={nx}",
-                f"RR_{name} refe_{name} 0 {values['re_ohm']:.6g}",
                 f"VB_{name} {ports['B']} ref_{name} 0",
-                f"EC_{name} drive_{name} 0 ref_{name} 0 1",
                 f"VC_{name} drive_{name} {ports['C']} 0",
+                f"VE_{name} {ports['E']} 0 0",
             ]
             prints += [(f"{name}_ic_a", f"i(vc_{name})"), (f"{name}_ref_ic_a", f"i(vr_{name})")]
 
-        elif instance.kind == "emitter_follower":
-            base = vdd - FOLLOWER_DROP_V
+        elif instance.primitive == "hbt_pair":
+            lines += reference_hbt(name, values["nx"], HBT_MA_PER_NX * values["nx"] * 1e-3, None)
             lines += [
-                f"VB_{name} {ports['B']} 0 {base:.6g}",
-                f"VC_{name} {ports['C']} 0 {vdd}",
-                f"XR_{name} vcc {ports['B']} refe_{name} 0 npn13G2 Nx={nx}",
-                f"RR_{name} refe_{name} 0 {values['pulldown_ohm']:.6g}",
-            ]
-            prints += [(f"{name}_shift_v", f"v({ports['B']}) - v({ports['E']})"),
-                       (f"{name}_ref_shift_v", f"v({ports['B']}) - v(refe_{name})")]
-
-        else:
-            current = PAIR_MA_PER_NX * nx * 1e-3
-            base = vdd - PAIR_BASE_DROP_V
-            lines += [
-                f"VB_{name} base_{name} 0 {base:.6g}",
-                f"VB1_{name} {ports['B1']} base_{name} 0",
-                f"VB2_{name} {ports['B2']} base_{name} 0",
-                f"VC1_{name} vcc {ports['C1']} 0",
-                f"VC2_{name} vcc {ports['C2']} 0",
-                f"IE_{name} {ports['E']} 0 {2 * current:.6g}",
-                f"VR_{name} vcc refc_{name} 0",
-                f"XR_{name} refc_{name} base_{name} refe_{name} 0 npn13G2 Nx={nx}",
-                f"IR_{name} refe_{name} 0 {current:.6g}",
+                f"VB1_{name} {ports['B1']} ref_{name} 0",
+                f"VB2_{name} {ports['B2']} ref_{name} 0",
+                f"VC1_{name} drive_{name} {ports['C1']} 0",
+                f"VC2_{name} drive_{name} {ports['C2']} 0",
+                f"VE_{name} {ports['E']} 0 0",
             ]
             prints += [(f"{name}_ic1_a", f"i(vc1_{name})"), (f"{name}_ic2_a", f"i(vc2_{name})"),
                        (f"{name}_ref_ic_a", f"i(vr_{name})")]
 
-    lines += ["", ".control", "set num_threads=1", "op"]
-    for name, expression in prints:
-        lines += [f"let {name} = {expression}", f"print {name}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [name for name, _ in prints]
+        else:
+            lines += [
+                f"VB_{name} {ports['B']} 0 {vdd - FOLLOWER_DROP_V:.6g}",
+                f"VC_{name} {ports['C']} 0 {vdd}",
+                f"XR_{name} vcc {ports['B']} refe_{name} 0 npn13G2 Nx={values['nx']}",
+                f"RR_{name} refe_{name} 0 {values['pulldown_ohm']:.6g}",
+            ]
+            prints += [(f"{name}_shift_v", f"v({ports['B']}) - v({ports['E']})"),
+                       (f"{name}_ref_shift_v", f"v({ports['B']}) - v(refe_{name})")]
+    return "\n".join(lines + control(prints)) + "\n", [name for name, _ in prints]
 
 
 # errors
@@ -240,22 +357,25 @@ def active_deck(instances: list[Instance], ground: list[str], head: list[str], v
 def errors(instances: list[Instance], passive: dict[str, float], active: dict[str, float]) -> list[Error]:
     found = []
     for instance in instances:
-        name, values = instance.name, instance.parameters
-        if instance.kind == "load_pair":
-            for side in ("n1", "n2"):
-                found.append(Error(name, f"load {side.upper()}", SENSE_V / passive[f"{name}_{side}_a"],
+        name, node, values = instance.name, instance.node, instance.parameters
+        if instance.primitive == "load_pair":
+            for side in ("N1", "N2"):
+                found.append(Error(name, f"load {side}", SENSE_V / passive[f"{node}_{side.lower()}_a"],
                                    values["r_ohm"], "ohm"))
-        elif instance.kind == "tail_source":
-            found.append(Error(name, "RE", SENSE_V / passive[f"{name}_e_a"], values["re_ohm"], "ohm"))
-            found.append(Error(name, "tail current", active[f"{name}_ic_a"] * 1e3,
-                               active[f"{name}_ref_ic_a"] * 1e3, "mA"))
-        elif instance.kind == "emitter_follower":
-            found.append(Error(name, "pull-down", SENSE_V / passive[f"{name}_e_a"], values["pulldown_ohm"], "ohm"))
-            found.append(Error(name, "shift", active[f"{name}_shift_v"], active[f"{name}_ref_shift_v"], "V"))
+        elif instance.primitive == "tail_source":
+            found.append(Error(name, "RE", SENSE_V / passive[f"{node}_e_a"], values["re_ohm"], "ohm"))
+            found.append(Error(name, "tail current", active[f"{node}_ic_a"] * 1e3,
+                               active[f"{node}_ref_ic_a"] * 1e3, "mA"))
+        elif instance.primitive == "emitter_follower":
+            found.append(Error(name, "pull-down", SENSE_V / passive[f"{node}_e_a"], values["pulldown_ohm"], "ohm"))
+            found.append(Error(name, "shift", active[f"{node}_shift_v"], active[f"{node}_ref_shift_v"], "V"))
+        elif instance.primitive == "hbt":
+            found.append(Error(name, "collector current", active[f"{node}_ic_a"] * 1e3,
+                               active[f"{node}_ref_ic_a"] * 1e3, "mA"))
         else:
             for side in ("1", "2"):
-                found.append(Error(name, f"collector {side}", active[f"{name}_ic{side}_a"] * 1e3,
-                                   active[f"{name}_ref_ic_a"] * 1e3, "mA"))
+                found.append(Error(name, f"collector {side}", active[f"{node}_ic{side}_a"] * 1e3,
+                                   active[f"{node}_ref_ic_a"] * 1e3, "mA"))
     return found
 
 
@@ -276,22 +396,6 @@ def typical_header(folder: Path) -> Path:
     return header
 
 
-def measure(description: Path, netlist: Path, folder: Path) -> list[Error]:
-    instances, ground = read_description(description.read_text())
-    ports = gallery_ports(netlist.read_text())
-    check_ports(instances, ground, ports)
-    header, vdd = typical_header(folder), TYPICAL_VDD
-
-    head = deck_head("cml_primitives resistances, HBTs off", header, netlist, ports, vdd)
-    deck, names = resistance_deck(instances, ground, head)
-    passive = readings(ngspice.run(deck, folder / "resistances"), names)
-
-    head = deck_head("cml_primitives devices in operation", header, netlist, ports, vdd)
-    deck, names = active_deck(instances, ground, head, vdd)
-    active = readings(ngspice.run(deck, folder / "devices"), names)
-    return errors(instances, passive, active)
-
-
 def readings(text: str, names: list[str]) -> dict[str, float]:
     """The printed currents and shifts; each must be there and positive, or the instance is open."""
     found = ngspice.figures(text, names)
@@ -299,6 +403,24 @@ def readings(text: str, names: list[str]) -> dict[str, float]:
         if not found[name] > 0:
             raise ValueError(f"{name} reads {found[name]}, so that instance does not conduct")
     return {name: found[name] for name in names}
+
+
+def measure(description: Path, netlist: Path, folder: Path) -> list[Error]:
+    instances, ground, source = read_description(description.read_text())
+    if source:
+        check_gallery(instances, ground, gallery_table((ROOT / source).read_text()))
+    ports = gallery_ports(netlist.read_text())
+    check_ports(instances, ground, ports)
+    header, vdd = typical_header(folder), TYPICAL_VDD
+
+    head = deck_head("cml_primitives resistances, HBTs off", header, netlist, ports, ground, vdd)
+    deck, names = resistance_deck(instances, head)
+    passive = readings(ngspice.run(deck, folder / "resistances"), names)
+
+    head = deck_head("cml_primitives devices in operation", header, netlist, ports, ground, vdd)
+    deck, names = active_deck(instances, head, vdd)
+    active = readings(ngspice.run(deck, folder / "devices"), names)
+    return errors(instances, passive, active)
 
 
 def environment(name: str) -> str:
@@ -318,7 +440,7 @@ def main(arguments: list[str]) -> int:
             Path(environment("SIGNOFF_DIR")).resolve(),
         )
         top = worst(found)
-    except (ValueError, RuntimeError, OSError, tomllib.TOMLDecodeError) as error:
+    except (ValueError, RuntimeError, OSError, SyntaxError, tomllib.TOMLDecodeError) as error:
         print(f"primitives: {error}", file=sys.stderr)
         return 1
 

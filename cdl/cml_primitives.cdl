@@ -34,8 +34,8 @@ XT10R1 T10_E VEE VEE rppd w=0.5e-6 l=1.695e-6 m=1 b=0
 
 * tail, Nx = 1, 10 ohm rsil at 2 mA as two 20 ohm strips
 XTSQ TS_C TS_B TS_E VEE npn13G2 Nx=1
-XTSR1 TS_E VEE VEE rsil w=0.8e-6 l=1.01e-6 m=1
-XTSR2 TS_E VEE VEE rsil w=0.8e-6 l=1.01e-6 m=1
+XTSR1 TS_E VEE VEE rsil w=0.8e-6 l=1.025e-6 m=1
+XTSR2 TS_E VEE VEE rsil w=0.8e-6 l=1.025e-6 m=1
 
 * loads, 150 ohm rppd as five 750 ohm strips a side
 XL1A1 L1_P L1_N1 VEE rppd w=0.5e-6 l=1.2e-6 m=1 b=0
@@ -54,10 +54,10 @@ XL2A L2_P L2_N1 VEE rppd w=0.5e-6 l=3.665e-6 m=1 b=0
 XL2B L2_P L2_N2 VEE rppd w=0.5e-6 l=3.665e-6 m=1 b=0
 
 * loads, 20 ohm rsil as two 40 ohm strips a side
-XLSA1 LS_P LS_N1 VEE rsil w=0.8e-6 l=3.325e-6 m=1
-XLSA2 LS_P LS_N1 VEE rsil w=0.8e-6 l=3.325e-6 m=1
-XLSB1 LS_P LS_N2 VEE rsil w=0.8e-6 l=3.325e-6 m=1
-XLSB2 LS_P LS_N2 VEE rsil w=0.8e-6 l=3.325e-6 m=1
+XLSA1 LS_P LS_N1 VEE rsil w=0.8e-6 l=3.37e-6 m=1
+XLSA2 LS_P LS_N1 VEE rsil w=0.8e-6 l=3.37e-6 m=1
+XLSB1 LS_P LS_N2 VEE rsil w=0.8e-6 l=3.37e-6 m=1
+XLSB2 LS_P LS_N2 VEE rsil w=0.8e-6 l=3.37e-6 m=1
 
 * followers, Nx = 1 with 1200 ohm and Nx = 10 with 5000 ohm rppd pull-downs
 XF1Q F1_C F1_B F1_E VEE npn13G2 Nx=1

@@ -56,7 +56,7 @@ class ResistorKind:
 RESISTOR_KINDS = {
     "rppd": ResistorKind(tech.RPPD_SHEET_OHM, tech.RPPD_WIDTH_BIAS_UM, tech.RPPD_HEAD_OHM_UM,
                          tech.RPPD_MIN_WIDTH_UM, tech.EM_RPPD_MA_PER_UM),
-    "rsil": ResistorKind(7.0, 0.01, 4.5, 0.5, None),
+    "rsil": ResistorKind(7.0, 0.02, 4.5, 0.5, None),
 }
 
 
