@@ -69,7 +69,7 @@ First review
      - signoff's help says resistor bodies are not compared and that it mends an unconnected npn13G2 emitter.
      - moderate
      - lvs is run on both faulted copies of the real cell, and a miss stays open as a 'tool:' row with the kit's KLayout LVS standing in.
-     - The faults check, with the result recorded in ``signoff/pending`` where a fault is missed.
+     - The faults check. ``signoff run --only lvs`` on both faulted copies of ``cml_buf_1`` failed lvs: the wide strip as "XRL1 is rppd W=2.5 L=1.2 in the schematic and W=2.55 L=1.2 in the layout", the missing Via1 as an emitter net left unmatched. Neither needs a 'tool:' row.
    * - 12
      - The first CI plan needed 80 minutes on two cores.
      - serious

@@ -1,0 +1,223 @@
+from collections import Counter
+from pathlib import Path
+
+import gdsfactory as gf
+import pytest
+
+from glowswing import primitives, tech, template
+from glowswing.cells import bias
+
+SCHEMATIC_PATH = Path("cdl/cml_bias_1.cdl")
+
+
+def read_cdl(path: Path) -> tuple:
+    """Instance lines of a one-cell CDL as rows of bias.SCHEMATIC, sizes in um."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        positional = [field for field in fields if "=" not in field]
+        assignments = [field for field in fields if "=" in field]
+        if len(positional) < 3 or not assignments:
+            raise ValueError(f"line {number} is no device instance: {line!r}")
+        name, *nets, model = positional
+        parameters = {}
+        for assignment in assignments:
+            key, value = assignment.split("=", 1)
+            number_value = float(value)
+            if key in ("w", "l"):
+                parameters[key] = round(number_value * 1e6, 6)
+            else:
+                parameters[key] = int(number_value)
+        rows.append((name, model, tuple(nets), parameters))
+    if not rows:
+        raise ValueError(f"{path} has no instances")
+    return tuple(rows)
+
+
+# the table against the schematic
+
+def test_table_equals_the_cdl_line_for_line():
+    assert read_cdl(SCHEMATIC_PATH) == bias.SCHEMATIC
+
+
+def test_a_changed_length_is_drift(tmp_path):
+    drifted = tmp_path / "drifted.cdl"
+    drifted.write_text(SCHEMATIC_PATH.read_text().replace("l=7.15e-6", "l=7.2e-6"))
+    assert read_cdl(drifted) != bias.SCHEMATIC
+
+
+@pytest.mark.parametrize("text", [
+    "XQ1 VCC VCC REFC VEE npn13G2 Nx=one\n",
+    "XRB VB rppd\n",
+    "* only a comment\n",
+    "",
+])
+def test_garbled_cdl_fails(tmp_path, text):
+    garbled = tmp_path / "garbled.cdl"
+    garbled.write_text(text)
+    with pytest.raises(ValueError):
+        read_cdl(garbled)
+
+
+def test_missing_cdl_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_cdl(tmp_path / "absent.cdl")
+
+
+# sizing from the table
+
+def test_strips_follow_the_table():
+    sizing = bias.strips_of("XRE")
+    assert (sizing.strips, sizing.width_um, sizing.length_um) == (4, 0.6, 0.665)
+    assert bias.strips_of("XRB").strips == 1
+
+
+def test_strip_current_just_past_its_limit_is_refused(monkeypatch):
+    # four 0.6 um strips carry 0.72 mA each, so 2.4 mA nominal at 1.2 times
+    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 2.4)
+    bias.strips_of("XRS")
+    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 2.41)
+    with pytest.raises(ValueError, match="XRS strips of 0.6 um carry"):
+        bias.strips_of("XRS")
+
+
+def edited(name: str, **changes) -> tuple:
+    return tuple((row[0], row[1], row[2], {**row[3], **changes}) if row[0] == name else row
+                 for row in bias.SCHEMATIC)
+
+
+def test_strips_that_differ_within_a_resistor_are_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", edited("XRE3", l=0.7))
+    with pytest.raises(ValueError, match="strips of XRE differ"):
+        bias.strips_of("XRE")
+
+
+def test_a_strip_under_one_square_is_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", edited("XRD", l=0.5))
+    with pytest.raises(ValueError, match="under one square"):
+        bias.strips_of("XRD")
+
+
+def test_an_hbt_other_than_nx_1_is_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", edited("XQ4", Nx=2))
+    with pytest.raises(ValueError, match="XQ4 must be an npn13G2 with Nx=1"):
+        bias.check_hbt("XQ4")
+
+
+def test_an_instance_missing_from_the_table_is_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", tuple(row for row in bias.SCHEMATIC if row[0] != "XRB"))
+    with pytest.raises(ValueError, match="no instance XRB"):
+        bias.strips_of("XRB")
+
+
+# wires and rail drops
+
+def test_wire_just_past_its_current_is_refused():
+    component = gf.Component()
+    bias.wire(component, tech.METAL2, primitives.Box(0, 0, 0.3, 5), 0.6)
+    bias.wire(component, tech.METAL1, primitives.Box(0, 0, 5, 0.3), 0.3)
+    with pytest.raises(ValueError, match="too narrow"):
+        bias.wire(component, tech.METAL2, primitives.Box(0, 0, 0.3, 5), 0.61)
+    with pytest.raises(ValueError, match="too narrow"):
+        bias.wire(component, tech.METAL1, primitives.Box(0, 0, 5, 0.3), 0.31)
+
+
+def test_rail_drop_refuses_a_current_its_vias_cannot_carry():
+    component = gf.Component()
+    bias.rail_drop(component, bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0)
+    carried = len(boxes(component, tech.VIA2)) * tech.EM_VIA_MA
+    bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried)
+    with pytest.raises(ValueError, match="carry under"):
+        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried + 0.01)
+
+
+def test_rail_drop_stops_short_of_the_centre_line_on_both_rails():
+    low = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0)
+    high = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 19.0, template.VCC_Y, 0.0)
+    assert low.y1 == pytest.approx(template.VEE_Y + template.RAIL_EDGE_CLEARANCE)
+    assert high.y2 == pytest.approx(template.VCC_Y - template.RAIL_EDGE_CLEARANCE)
+
+
+def test_rail_drop_that_ends_among_its_vias_is_refused():
+    with pytest.raises(ValueError, match="does not reach past its vias"):
+        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 0.5, template.VEE_Y, 0.0)
+
+
+# the drawn cell
+
+@pytest.fixture(scope="module")
+def cell():
+    return bias.cml_bias_1()
+
+
+def boxes(cell, layer):
+    index = cell.kcl.layer(*layer)
+    return [item.shape().dbbox().transformed(item.dtrans()) for item in cell.begin_shapes_rec(index).each()
+            if not item.shape().is_text()]
+
+
+def test_ports_and_size(cell):
+    assert {port.name for port in cell.ports} == {"VB", "VCC", "VEE"}
+    (boundary,) = boxes(cell, tech.PR_BOUNDARY)
+    assert boundary.height() == pytest.approx(template.ROW_HEIGHT)
+    assert template.sites_for(boundary.width()) == bias.SITES
+
+
+def test_devices_match_the_table(cell):
+    drawn = Counter()
+    drawn[("npn13G2", 1)] = len(boxes(cell, (33, 0)))
+    for body in boxes(cell, tech.POLYRES):
+        drawn[("rppd", round(body.width(), 3), round(body.height(), 3))] += 1
+    wanted = Counter()
+    for name, model, nets, parameters in bias.SCHEMATIC:
+        if model == "npn13G2":
+            wanted[(model, parameters["Nx"])] += 1
+        else:
+            wanted[(model, parameters["w"], parameters["l"])] += 1
+    assert drawn == wanted
+
+
+def test_everything_stays_inside_the_boundary(cell):
+    for layer in (tech.METAL1, tech.METAL2, tech.METAL3, tech.PSD, tech.EXTBLOCK, tech.SALBLOCK):
+        for box in boxes(cell, layer):
+            assert box.left >= -1e-6 and box.right <= bias.SITES * template.SITE_WIDTH + 1e-6, (layer, box)
+
+
+def lengths(changes: dict[str, float]) -> tuple:
+    return tuple((name, model, nets, {**parameters, "l": changes[name.rstrip("0123456789")]})
+                 if name.rstrip("0123456789") in changes else (name, model, nets, parameters)
+                 for name, model, nets, parameters in bias.SCHEMATIC)
+
+
+@pytest.mark.parametrize("changes", [
+    {"XRP": 7.5, "XRC": 6.5, "XRD": 5.0, "XRB": 7.5, "XRE": 0.8, "XRS": 3.6},
+    {"XRP": 5.5, "XRC": 4.5, "XRD": 3.5, "XRB": 6.0, "XRE": 0.62, "XRS": 2.5},
+])
+def test_other_strip_lengths_still_draw(monkeypatch, changes):
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths(changes))
+    drawn = bias.draw_bias(gf.Component())
+    bodies = sorted(round(box.height(), 3) for box in boxes(drawn, tech.POLYRES))
+    assert bodies == sorted(row[3]["l"] for row in bias.SCHEMATIC if row[1] == "rppd")
+
+
+def test_a_longer_rs_that_leaves_no_room_for_the_tiers_is_refused(monkeypatch):
+    # the tiers end at 21.44 um when RS is 4.33 um long
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRS": 4.33}))
+    bias.draw_bias(gf.Component())
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRS": 4.34}))
+    with pytest.raises(ValueError, match="no room for two tiers"):
+        bias.draw_bias(gf.Component())
+
+
+def test_a_longer_rb_that_reaches_the_collector_wire_is_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRB": 9.0}))
+    with pytest.raises(ValueError, match="RB of 9.0 um"):
+        bias.draw_bias(gf.Component())
+
+
+def test_build_knows_the_cell():
+    from glowswing import build
+    assert build.CELLS["cml_bias_1"] is bias.cml_bias_1
+    assert bias.cml_bias_1().name == "cml_bias_1"
