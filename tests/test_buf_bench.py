@@ -9,7 +9,8 @@ CASES = Path(__file__).parent / "cases"
 DECK = ROOT / "benches" / "buf.sp"
 BUFFER = ROOT / "cdl" / "cml_buf_1.cdl"
 BIAS = CASES / "ideal_bias.sp"
-NAMES = ["swing_mv", "tail_ma", "delay_rise_ps", "delay_fall_ps", "delay_ps"]
+# swing_mv is printed once for each output, so it is read with swings()
+NAMES = ["tail_ma", "delay_rise_ps", "delay_fall_ps", "delay_ps"]
 
 # RL of cml_buf_1, five rppd strips of 0.5 um x 1.2 um in parallel, by the kit's formula
 LOAD_OHM = (260 * 1.2 / (0.5 + 0.012) + 70 / 0.5) / 5
@@ -52,9 +53,20 @@ def test_worse_edge_is_taken_in_both_orders(tmp_path, skew, slower):
 
 def test_stuck_output_fails(tmp_path):
     with pytest.raises((RuntimeError, ValueError)):
-        ngspice.figures(run_bench(tmp_path, [CASES / "buf_stuck.sp", BIAS]), NAMES)
+        out = run_bench(tmp_path, [CASES / "buf_stuck.sp", BIAS])
+        ngspice.figures(out, NAMES)
+        assert len(swings(out)) == 2
 
 
 def test_missing_bias_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench(tmp_path, [BUFFER])
+
+
+def test_delay_grows_by_the_load_time_constant(tmp_path):
+    # An extra C on each output adds about ln 2 * RL * C to a differential crossing,
+    # because the collector node settles through RL alone.
+    bare = ngspice.figures(run_bench(tmp_path / "bare", [BUFFER, BIAS, CASES / "buf_output_load.sp"], params="cextra=1a"), NAMES)
+    loaded = ngspice.figures(run_bench(tmp_path / "loaded", [BUFFER, BIAS, CASES / "buf_output_load.sp"], params="cextra=20f"), NAMES)
+    expected = 0.693 * LOAD_OHM * 20e-15 * 1e12
+    assert loaded["delay_ps"] - bare["delay_ps"] == pytest.approx(expected, rel=0.4)
