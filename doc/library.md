@@ -1,0 +1,53 @@
+# Glowswing CML cells
+
+The library holds current-mode logic cells on the npn13G2 HBT of IHP SG13G2. Every CML pin sits at one level: a high is VCC and a low is VCC − 300 mV, so any output can drive any input. Each cell steers a tail current of 2 mA through a differential pair into rppd loads, and every tail takes its current from the VB rail that a `cml_bias_1` at the end of the row drives.
+
+## Row template
+
+Cells sit on `CmlSite`, 0.48 µm × 22.68 µm. The rails are shared by abutment and rows alternate N and FS, so VB always lies next to VEE.
+
+| item | drawing |
+|---|---|
+| VCC, VEE | 1.0 µm Metal1 under 2.0 µm Metal3, centred on the top and bottom edges |
+| rail stitches | Via1, a 0.42 µm × 0.35 µm Metal2 pad and Via2, on tracks 1, 5, 9 … of each cell |
+| VB | 0.30 µm Metal1 from y = 0.72 µm to 1.02 µm, full width |
+| signal pins | Metal2 on the 0.48 µm tracks (x = 0.24 + 0.48 k), from y = 1.48 µm to 21.20 µm |
+
+Each rail is shared with the flipped row beside it, so a cell draws its stitches and any other cut or Metal2 in the rail only in its own half, 0.11 µm or more from the edge. The two rows' shapes then never come closer than the Via1 and Metal2 spacings, whatever cells face each other. The stitch pad is wide and low so that Metal2 dropping onto VB keeps 0.21 µm to it, and cells under three sites wide have no stitch.
+
+Connections to VEE cross the VB track on Metal2 and land on the VEE Metal1 through Via1.
+
+## Cells
+
+| cell | function | ports | HBTs | size (µm) |
+|---|---|---|---|---|
+| `cml_buf_1` | Y = A | A, A_N, Y, Y_N, VB, VCC, VEE | 4 | 13.44 × 22.68 |
+| `cml_bias_1` | VB for its row | VB, VCC, VEE | 4 | 17.76 × 22.68 |
+| `cml_fill_1`, `_2`, `_4`, `_8` | rails only | VB, VCC, VEE | 0 | 0.48 to 3.84 × 22.68 |
+| `cml_primitives` | gallery of the primitives, not a row cell | 41 terminals | 15 | 248.14 × 17.54 |
+
+### cml_buf_1
+
+The pair Q1 and Q2 switches the tail into one of two loads of 150 Ω (five 750 Ω rppd strips each). Between the pair's emitters and the tail Q4 sits a diode-connected HBT Q3. It drops the tail's collector by one VBE, because with both inputs at the VCC level the tail would otherwise see 2.1 V across it at 3.15 V and 125 °C, over the 1.6 V limit. The tail's RE is 100 Ω, four 400 Ω strips.
+
+The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB − VBE(I/Nx))/I, where VB = VBE(2 mA) + 0.2 V is the rail that every cell shares. Deriving RE from the rail keeps a wider tail at its current: with Nx = 2 a fixed 0.2 V/I would give 2.31 mA instead of 2 mA. The generator refuses a swing outside 250 mV to 380 mV, a current that breaks ICMAX, and any set whose devices do not fit the 28-site frame. Only the default set (Nx = 1, 2 mA, 300 mV) is drawn and signed off today.
+
+### cml_bias_1
+
+The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VBE/R reference, and a follower drives the VB rail.
+
+## Resistors
+
+Every resistor is rppd, built from parallel strips of at least one square. Each strip carries its share of 1.2 times the nominal current within 1.2 mA/µm. Strip lengths come from the kit's model, R = 260 · l / (w + 0.012) + 70 / w (µm, Ω), which matches ngspice within 0.2 %.
+
+## Views
+
+| view | source | committed |
+|---|---|---|
+| GDS | `python -m glowswing.build` | no |
+| LEF | `python -m glowswing.lef`, from the built GDS and the CDL's port order | `lef/` |
+| CDL | hand-written | `cdl/` |
+| Liberty | `python -m characterise`, on the netlists that `signoff extract` writes | `lib/` |
+| Verilog | `python -m glowswing.verilog`, from the typical Liberty | `verilog/` |
+
+`make views` copies a fresh build over the committed LEF, Liberty and Verilog, and sign-off fails when the two differ.
