@@ -40,10 +40,10 @@ lef: gds
 
 # timing views, characterised on the netlist that signoff extracts
 extract: gds
-	signoff extract signoff/cml.toml cml_buf_1 cml_bias_1
+	signoff extract signoff/cml.toml cml_buf_1 cml_bias_1 cml_primitives
 
-lib: extract
-	$(PY) -m characterise --jobs $(JOBS) --out build/lib $(CORNERS)
+lib: extract lef
+	$(PY) -m characterise --jobs $(JOBS) --lef build/lef --out build/lib $(CORNERS)
 
 verilog: lib
 	$(PY) -m glowswing.verilog --lib build/lib/glowswing_cml_typ_3p00V_25C.lib --out build/verilog

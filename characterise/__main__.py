@@ -5,11 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import decks, flow, liberty
+from . import decks, flow, gallery, liberty
 from .corners import LIMITS, pick
 from .decks import Setup
 from .flow import characterise
-from .lef import read_area
+from .lef import read_area, read_pins
 from .netlist import check_subckt
 
 RAIL_CELLS = ["cml_fill_1", "cml_fill_2", "cml_fill_4", "cml_fill_8"]
@@ -23,6 +23,7 @@ def arguments(argv: list[str] | None) -> argparse.Namespace:
     parser.add_argument("--work", type=Path, default=Path("build/characterise"), help="one folder per run below this")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--netlist", type=Path, default=Path("build/extracted/cml_buf_1.spice"))
+    parser.add_argument("--gallery-netlist", type=Path, default=Path("build/extracted/cml_primitives.spice"))
     parser.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF abstracts")
     bias = parser.add_mutually_exclusive_group()
     bias.add_argument("--bias-netlist", type=Path, default=Path("build/extracted/cml_bias_1.spice"))
@@ -34,6 +35,17 @@ def arguments(argv: list[str] | None) -> argparse.Namespace:
     return options
 
 
+def gallery_ports(lef_dir: Path) -> tuple[list[str], list[str]]:
+    """Rails and device terminals of the gallery, in the order of its abstract."""
+    pins = read_pins(lef_dir, gallery.CELL)
+    rails = [pin.name for pin in pins if pin.use in ("power", "ground")]
+    terminals = [pin.name for pin in pins if pin.use == "signal"]
+    others = [pin.name for pin in pins if pin.name not in rails + terminals]
+    if others:
+        raise ValueError(f"{gallery.CELL} has pins that are neither rails nor signals: {', '.join(others)}")
+    return rails, terminals
+
+
 def main(argv: list[str] | None = None) -> int:
     options = arguments(argv)
     corners = pick(options.corners, options.limits)
@@ -41,7 +53,10 @@ def main(argv: list[str] | None = None) -> int:
     bias = None
     if options.ideal_vb is None:
         bias = check_subckt(options.bias_netlist, decks.BIAS_CELL, decks.BIAS_PORTS)
-    areas = {cell: read_area(options.lef, cell) for cell in [decks.CELL, decks.BIAS_CELL, *RAIL_CELLS]}
+    cells = [decks.CELL, decks.BIAS_CELL, *RAIL_CELLS, gallery.CELL]
+    areas = {cell: read_area(options.lef, cell) for cell in cells}
+    gallery_rails, gallery_terminals = gallery_ports(options.lef)
+    gallery_netlist = check_subckt(options.gallery_netlist, gallery.CELL, gallery_terminals + gallery_rails)
     options.out.mkdir(parents=True, exist_ok=True)
 
     for corner in corners:
@@ -50,6 +65,10 @@ def main(argv: list[str] | None = None) -> int:
         result = characterise(setup, options.work.resolve() / corner.name, options.jobs)
         others = [liberty.Plain(decks.BIAS_CELL, areas[decks.BIAS_CELL], True, result.bias_leakage_w())]
         others += [liberty.Plain(cell, areas[cell]) for cell in RAIL_CELLS]
+        terminals = gallery.capacitances(corner, gallery_netlist, gallery_terminals + gallery_rails, gallery_rails,
+                                         options.work.resolve() / corner.name / "gallery")
+        others.append(liberty.Plain(gallery.CELL, areas[gallery.CELL], rails=tuple(gallery_rails),
+                                    terminals=tuple(terminals.items())))
         path = options.out / f"glowswing_cml_{corner.name}.lib"
         path.write_text(liberty.write(result, areas[decks.CELL], others))
 

@@ -10,13 +10,23 @@ CAPACITANCE_F = 1e-12
 POWER_W = 1e-6
 
 
+# rail pins and their kinds
+RAILS = {"VCC": "primary_power", "VEE": "primary_ground", "VB": "internal_power"}
+
+
 @dataclass(frozen=True)
 class Plain:
-    """A cell with rails only, or the bias cell, whose VB leaves it."""
+    """A cell with no timing arc: a fill cell, the bias cell (whose VB leaves it) or the gallery.
+
+    The gallery's device terminals are inout pins with a capacitance and no
+    function, since the primitives bench rather than Liberty describes them.
+    """
     name: str
     area: float
     drives_vb: bool = False
     leakage_w: float | None = None
+    rails: tuple[str, ...] = ("VCC", "VEE", "VB")
+    terminals: tuple[tuple[str, float], ...] = ()
 
 
 def number(value: float) -> str:
@@ -39,23 +49,16 @@ def table(name: str, template: str, result: Result, values: list[list[float]], i
     return lines
 
 
-def rails(drives_vb: bool = False) -> list[str]:
-    lines = [
-        "    pg_pin (VCC) {",
-        "      pg_type : primary_power;",
-        "      voltage_name : VCC;",
-        "    }",
-        "    pg_pin (VEE) {",
-        "      pg_type : primary_ground;",
-        "      voltage_name : VEE;",
-        "    }",
-        "    pg_pin (VB) {",
-        "      pg_type : internal_power;",
-        "      voltage_name : VB;",
-    ]
-    if drives_vb:
-        lines.append("      direction : output;")
-    return lines + ["    }"]
+def rails(names: tuple[str, ...] = ("VCC", "VEE", "VB"), drives_vb: bool = False) -> list[str]:
+    lines = []
+    for name in names:
+        if name not in RAILS:
+            raise ValueError(f"rail {name} is none of {', '.join(RAILS)}")
+        lines += [f"    pg_pin ({name}) {{", f"      pg_type : {RAILS[name]};", f"      voltage_name : {name};"]
+        if name == "VB" and drives_vb:
+            lines.append("      direction : output;")
+        lines.append("    }")
+    return lines
 
 
 def buffer(result: Result, area: float, template: str) -> list[str]:
@@ -107,7 +110,13 @@ def plain(cell: Plain) -> list[str]:
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};", "    dont_use : true;"]
     if cell.leakage_w is not None:
         lines.append(f"    cell_leakage_power : {number(cell.leakage_w / POWER_W)};")
-    return lines + rails(cell.drives_vb) + ["  }"]
+    lines += rails(cell.rails, cell.drives_vb)
+    for terminal, capacitance in cell.terminals:
+        lines += [f"    pin ({terminal}) {{",
+                  "      direction : inout;",
+                  f"      capacitance : {number(capacitance / CAPACITANCE_F)};",
+                  "    }"]
+    return lines + ["  }"]
 
 
 def write(result: Result, buffer_area: float, others: list[Plain]) -> str:

@@ -231,9 +231,10 @@ def module(cell: Group, time_ps: float, capacitance_pf: float) -> str:
     pins = cell.children("pin")
     inputs = [pin.name for pin in pins if pin.attributes.get("direction") == "input"]
     outputs = [pin.name for pin in pins if pin.attributes.get("direction") == "output"]
-    others = [pin.name for pin in pins if pin.name not in inputs + outputs]
+    terminals = [pin.name for pin in pins if pin.attributes.get("direction") == "inout"]
+    others = [pin.name for pin in pins if pin.name not in inputs + outputs + terminals]
     if others:
-        raise LibertyError(f"cell {cell.name} has pins that are neither input nor output: {', '.join(others)}")
+        raise LibertyError(f"cell {cell.name} has pins with no input, output or inout direction: {', '.join(others)}")
     capacitance = {}
     for pin in pins:
         if pin.name in inputs:
@@ -243,6 +244,7 @@ def module(cell: Group, time_ps: float, capacitance_pf: float) -> str:
 
     lines = [f"module {cell.name} ({', '.join(pin.name for pin in pins)});" if pins else f"module {cell.name};"]
     lines += [f"  input {name};" for name in inputs] + [f"  output {name};" for name in outputs]
+    lines += [f"  inout {name};" for name in terminals]
     logic, paths = [], []
     for pin in pins:
         if pin.name not in outputs:

@@ -4,24 +4,32 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from characterise import decks, flow, liberty
-from characterise.__main__ import main
+from characterise import decks, flow, gallery, liberty
+from characterise.__main__ import gallery_ports, main
 from characterise.corners import pick, read_corners
 from characterise.decks import Setup
 from characterise.flow import Job, run_all, run_job
-from characterise.lef import read_area
-from characterise.netlist import NetlistError, check_subckt
+from characterise.lef import read_area, read_pins
+from characterise.netlist import NetlistError, check_subckt, joined_lines
 from characterise.waves import MeasureError, Waves, crossing, levels, measure_edge, read_waves
 from glowswing import tech
+from glowswing.ngspice import figures, run
 from glowswing.verilog import parse, read_table
 
 ROOT = Path(__file__).parents[1]
 SCHEMATIC = ROOT / "cdl" / "cml_buf_1.cdl"
+BIAS_SCHEMATIC = ROOT / "cdl" / "cml_bias_1.cdl"
+GALLERY_SCHEMATIC = ROOT / "cdl" / "cml_primitives.cdl"
+COMMITTED = {corner: ROOT / "lib" / f"glowswing_cml_{corner}.lib" for corner in ("typ_3p00V_25C", "slow_2p85V_125C")}
 IDEAL_VB = 1.11
 
 
 def typical() -> decks.Corner:
     return pick(["typ_3p00V_25C"], ROOT / "signoff" / "cml.limits.toml")[0]
+
+
+def slow() -> decks.Corner:
+    return pick(["slow_2p85V_125C"], ROOT / "signoff" / "cml.limits.toml")[0]
 
 
 def schematic_setup() -> Setup:
@@ -116,6 +124,39 @@ def test_lef_without_size_fails(tmp_path):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_area(tmp_path, "cml_fill_2")
+
+
+GALLERY_LEF = """MACRO cml_primitives
+  SIZE 10 BY 10 ;
+  PIN Q1_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+  END Q1_B
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VEE
+END cml_primitives
+"""
+
+
+def test_pins_from_lef(tmp_path):
+    (tmp_path / "cml_primitives.lef").write_text(GALLERY_LEF)
+    assert [(pin.name, pin.direction, pin.use) for pin in read_pins(tmp_path, "cml_primitives")] == [
+        ("Q1_B", "inout", "signal"), ("VEE", "inout", "ground")]
+    assert gallery_ports(tmp_path) == (["VEE"], ["Q1_B"])
+
+
+def test_pin_without_use_fails(tmp_path):
+    (tmp_path / "cml_primitives.lef").write_text(GALLERY_LEF.replace("    USE GROUND ;\n", ""))
+    with pytest.raises(ValueError, match="USE"):
+        read_pins(tmp_path, "cml_primitives")
+
+
+def test_gallery_pin_of_other_use_fails(tmp_path):
+    (tmp_path / "cml_primitives.lef").write_text(GALLERY_LEF.replace("USE SIGNAL", "USE CLOCK"))
+    with pytest.raises(ValueError, match="Q1_B"):
+        gallery_ports(tmp_path)
 
 
 # step count
@@ -328,3 +369,178 @@ def test_liberty_tables_in_nanoseconds(tmp_path):
     assert float(buffer.child("pin", "A").attributes["capacitance"]) == pytest.approx(0.008)
     assert float(buffer.attributes["cell_leakage_power"]) == pytest.approx(5700)
     assert library.child("cell", "cml_fill_1").attributes["area"] == "10.8864"
+
+
+def test_liberty_gallery_cell():
+    cell = liberty.Plain("cml_primitives", 100.0, rails=("VEE",), terminals=(("Q1_B", 4.5e-15),))
+    text = "\n".join(["library (case) {", *liberty.plain(cell), "}"])
+    parsed = parse(text).child("cell", "cml_primitives")
+    assert [pin.name for pin in parsed.children("pg_pin")] == ["VEE"]
+    pin = parsed.child("pin", "Q1_B")
+    assert pin.attributes["direction"] == "inout"
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0045)
+
+
+def test_liberty_unknown_rail_fails():
+    with pytest.raises(ValueError, match="VDD"):
+        liberty.rails(("VDD",))
+
+
+# gallery terminals at zero bias
+
+GALLERY_TERMINALS = ["Q1_C", "Q1_B", "Q1_E", "Q10_B"]
+
+
+def test_gallery_figure_missing_fails():
+    output = "cap_q1_c_f = 4.2e-15\ncap_q1_b_f = 4.5e-15\ncap_q1_e_f = 3.3e-15\n"
+    with pytest.raises(ValueError, match="cap_q10_b_f"):
+        gallery.read(output, GALLERY_TERMINALS)
+
+
+def test_gallery_capacitance_not_positive_fails():
+    output = "cap_q1_c_f = 4.2e-15\ncap_q1_b_f = -4.5e-15\ncap_q1_e_f = 3.3e-15\ncap_q10_b_f = 4e-14\n"
+    with pytest.raises(ValueError, match="Q1_B"):
+        gallery.read(output, GALLERY_TERMINALS)
+
+
+def gallery_schematic_ports() -> list[str]:
+    header = next(line for line in joined_lines(GALLERY_SCHEMATIC.read_text()) if line.lower().startswith(".subckt"))
+    return header.split()[2:]
+
+
+def zero_bias_hand_f(nx: int) -> dict[str, float]:
+    # npn13G2 junction and overlap capacitances at zero bias from the kit's VBIC card, hbt_typ:
+    # cje and cbeo between base and emitter, cjc, cbco and cjep between base and collector,
+    # cjcp from collector to substrate
+    area = nx * 0.25
+    base_emitter = (8.418e-15 + 8.0e-16) * area ** 0.975
+    base_collector = (1.53e-15 + 2.36e-15 + 3.56e-15) * area
+    substrate = 4.56e-15 * area ** 0.8
+    return {"B": base_emitter + base_collector, "E": base_emitter, "C": base_collector + substrate}
+
+
+def test_gallery_terminals_by_hand(tmp_path):
+    ports = gallery_schematic_ports()
+    found = gallery.capacitances(typical(), GALLERY_SCHEMATIC, ports, ["VEE"], tmp_path / "gallery")
+    for nx, prefix in ((1, "Q1"), (10, "Q10")):
+        hand = zero_bias_hand_f(nx)
+        for terminal in ("B", "E", "C"):
+            assert found[f"{prefix}_{terminal}"] == pytest.approx(hand[terminal], rel=0.1), f"{prefix}_{terminal}"
+
+
+def test_gallery_runs_hot(tmp_path):
+    # the zero-bias point at 125 C is where the kit's model needs every node started at 0 V
+    ports = gallery_schematic_ports()
+    found = gallery.capacitances(slow(), GALLERY_SCHEMATIC, ports, ["VEE"], tmp_path / "gallery")
+    assert found["Q1_B"] > zero_bias_hand_f(1)["B"]
+
+
+# input capacitance against a second, small-signal method, at the slow corner on the real bias cell
+
+QUASI_STATIC_STEPS = 30
+QUASI_STATIC_HZ = 1e9
+
+
+def quasi_static_deck(setup: Setup) -> str:
+    """Input charge of A as the pair moves through its swing, summed from small-signal capacitance at each step."""
+    vdd = setup.corner.vdd
+    low = vdd - decks.SWING_V
+    step = decks.SWING_V / QUASI_STATIC_STEPS
+    lines = decks.header(f"{decks.CELL} quasi-static input charge at {setup.corner.name}", setup) + decks.supplies(setup)
+    lines += [
+        f"va a 0 dc {low:g} ac 1",
+        f"va_n a_n 0 dc {vdd:g} ac -1",
+        *decks.dut(),
+        f"cy y vee {flow.CAPACITANCE_LOAD_F:g}",
+        f"cy_n y_n vee {flow.CAPACITANCE_LOAD_F:g}",
+        ".control",
+        "set num_threads=1",
+        f"let c = vector({QUASI_STATIC_STEPS + 1})",
+        "let k = 0",
+        f"while k <= {QUASI_STATIC_STEPS}",
+        f"  alter va dc = {low:g} + {step:g} * k",
+        f"  alter va_n dc = {vdd:g} - {step:g} * k",
+        f"  ac lin 1 {QUASI_STATIC_HZ:g} {QUASI_STATIC_HZ:g}",
+        f"  let c[k] = -imag(i(va)) / (2 * pi * {QUASI_STATIC_HZ:g})",
+        "  let k = k + 1",
+        "end",
+        "let charge_c = 0",
+        "let k = 1",
+        f"while k <= {QUASI_STATIC_STEPS}",
+        f"  let charge_c = charge_c + 0.5 * (c[k] + c[k - 1]) * {step:g}",
+        "  let k = k + 1",
+        "end",
+        "print charge_c",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_input_capacitance_second_method(tmp_path):
+    setup = Setup(slow(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS),
+                  check_subckt(BIAS_SCHEMATIC, decks.BIAS_CELL, decks.BIAS_PORTS))
+    jobs = [Job(tmp_path / name, decks.edge(setup, rising, flow.CAPACITANCE_SLEW_S, flow.CAPACITANCE_LOAD_F), "edge")
+            for name, rising in (("rise", True), ("fall", False))]
+    rise, fall = run_all(jobs, 2)
+    table = flow.capacitances(rise, fall)["A"]
+    charge = figures(run(quasi_static_deck(setup), tmp_path / "quasi_static"), ["charge_c"])["charge_c"]
+    small_signal_f = charge / decks.SWING_V
+    for kind in ("rise", "fall", "capacitance"):
+        assert table[kind] == pytest.approx(small_signal_f, rel=0.1), kind
+
+
+# the bias cell's supply current and VB by hand
+
+@pytest.fixture(scope="module")
+def biased_static(tmp_path_factory):
+    setup = Setup(typical(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS),
+                  check_subckt(BIAS_SCHEMATIC, decks.BIAS_CELL, decks.BIAS_PORTS))
+    return setup, run_job(Job(tmp_path_factory.mktemp("biased") / "static", decks.static(setup, True), "static"))
+
+
+def test_vb_by_hand(biased_static):
+    # VB is the tail's VBE at its own current plus that current through RE
+    _, static = biased_static
+    tail_a = static["supply_a"]
+    emitter_ohm = strip_ohm(0.6, 0.665) / 4
+    hand_v = tech.VBE_V[(25, 2.0)] + 0.0257 * math.log(tail_a / 2e-3) + tail_a * emitter_ohm
+    assert static["vb_v"] == pytest.approx(hand_v, rel=0.05)
+
+
+def test_bias_supply_by_hand(biased_static):
+    setup, static = biased_static
+    # Q2 carries a tail's current, RP feeds REF one follower VBE (0.3 mA) above VB, and RB bleeds VB to VEE
+    follower_vbe = tech.VBE_V[(25, 1.0)] - 0.0257 * math.log(1.0 / 0.3)
+    reference_v = static["vb_v"] + follower_vbe
+    feed_a = (setup.corner.vdd - reference_v) / strip_ohm(0.5, 6.68)
+    bleed_a = static["vb_v"] / strip_ohm(0.5, 7.15)
+    hand_a = static["supply_a"] + feed_a + bleed_a
+    assert static["bias_supply_a"] == pytest.approx(hand_a, rel=0.1)
+
+
+# limits and the largest load of the committed tables
+
+@pytest.mark.parametrize("corner", sorted(COMMITTED))
+def test_committed_limits_are_table_ends(corner):
+    cell = parse(COMMITTED[corner].read_text()).child("cell", "cml_buf_1")
+    for name in ("Y", "Y_N"):
+        pin = cell.child("pin", name)
+        table = read_table(pin.child("timing"), "cell_rise")
+        assert float(pin.attributes["max_capacitance"]) == pytest.approx(table.index_2[-1])
+        for input_pin in ("A", "A_N"):
+            assert float(cell.child("pin", input_pin).attributes["max_transition"]) == pytest.approx(table.index_1[-1])
+
+
+def test_committed_slew_at_largest_load_by_hand():
+    # at the largest load each output is RL against that load, so its 20 to 80 % slew is ln 4 RL C;
+    # the cell's own collector capacitance adds a few percent
+    cell = parse(COMMITTED["typ_3p00V_25C"].read_text()).child("cell", "cml_buf_1")
+    load_ohm = strip_ohm(0.5, 1.2) / 5
+    for name in ("Y", "Y_N"):
+        timing = cell.child("pin", name).child("timing")
+        for kind in ("rise_transition", "fall_transition"):
+            table = read_table(timing, kind)
+            hand_ns = math.log(4) * load_ohm * table.index_2[-1] * 1e-12 / 1e-9
+            assert table.values[0][-1] == pytest.approx(hand_ns, rel=0.15), f"{name} {kind}"

@@ -87,7 +87,10 @@ def test_strip_length_follows_the_rppd_model(r_ohm, width):
 
 
 def test_rsil_strip_follows_its_model():
-    assert primitives.strip_resistance(0.5, 0.5, "rsil") == pytest.approx(7.0 * 0.5 / 0.51 + 9.0 / 0.5)
+    # the kit widens rsil by 0.01 um in its subcircuit and again in its model
+    assert primitives.strip_resistance(0.5, 0.5, "rsil") == pytest.approx(7.0 * 0.5 / 0.52 + 9.0 / 0.5)
+    # ngspice gives 39.634 ohm for a 0.8 um x 3.325 um strip at the kit's 27 C
+    assert primitives.strip_resistance(0.8, 3.325, "rsil") == pytest.approx(39.634, rel=1e-3)
 
 
 def test_buffer_resistors_match_the_schematic():

@@ -77,6 +77,47 @@ def test_missing_table_fails(tmp_path):
         generate(path)
 
 
+GALLERY = """  cell (case_gallery) {
+    area : 100;
+    pg_pin (VEE) {
+      pg_type : primary_ground;
+      voltage_name : VEE;
+    }
+    pin (Q1_B) {
+      direction : inout;
+      capacitance : 0.0045;
+    }
+    pin (Q1_E) {
+      direction : inout;
+      capacitance : 0.0024;
+    }
+  }
+"""
+
+
+def with_gallery(tmp_path: Path, cell: str) -> Path:
+    text = CASE.read_text().rstrip()
+    assert text.endswith("}")
+    path = tmp_path / "case.lib"
+    path.write_text(text[:-1] + cell + "}\n")
+    return path
+
+
+def test_terminals_are_inout_ports(tmp_path):
+    written = generate(with_gallery(tmp_path, GALLERY))
+    text = (tmp_path / "out" / "case_gallery.v").read_text()
+    assert "module case_gallery (Q1_B, Q1_E);" in text
+    assert "  inout Q1_B;\n  inout Q1_E;\n" in text
+    assert "assign" not in text and "specify" not in text
+    assert len(written) == 3
+
+
+def test_pin_without_direction_fails(tmp_path):
+    path = with_gallery(tmp_path, GALLERY.replace("      direction : inout;\n      capacitance : 0.0024;", "      capacitance : 0.0024;"))
+    with pytest.raises(LibertyError, match="Q1_E"):
+        generate(path)
+
+
 def test_short_table_fails(tmp_path):
     path = variant(tmp_path, '"0.0031, 0.0032, 0.0033"', '"0.0031, 0.0032"')
     with pytest.raises(LibertyError, match="8 values"):
