@@ -510,13 +510,8 @@ def add_degenerated_hbt(component: gf.Component, nx: int, sizing: StripSet) -> t
     return device, ends
 
 
-@gf.cell
-def tail_source(nx: int = 1, re_ohm: float = 100.0, kind: str = "rppd", current_ma: float = 2.0) -> gf.Component:
-    """npn13G2 tail with emitter degeneration re_ohm to VEE, sized for current_ma."""
-    check_nx(nx)
-    if not re_ohm > 0:
-        raise ValueError(f"re_ohm must be positive, got {re_ohm}")
-    sizing = size_strips(re_ohm, current_ma, kind)
+def emitter_resistor_cell(nx: int, sizing: StripSet) -> gf.Component:
+    """An npn13G2 whose emitter goes to VEE through strips, with ports C, B, E and VEE."""
     component = gf.Component()
     device, ends = add_degenerated_hbt(component, nx, sizing)
     add_port(component, "C", device.collector, tech.METAL2, 90)
@@ -527,6 +522,15 @@ def tail_source(nx: int = 1, re_ohm: float = 100.0, kind: str = "rppd", current_
     component.info["strip_w_um"] = sizing.width_um
     component.info["strip_l_um"] = sizing.length_um
     return component
+
+
+@gf.cell
+def tail_source(nx: int = 1, re_ohm: float = 100.0, kind: str = "rppd", current_ma: float = 2.0) -> gf.Component:
+    """npn13G2 tail with emitter degeneration re_ohm to VEE, sized for current_ma."""
+    check_nx(nx)
+    if not re_ohm > 0:
+        raise ValueError(f"re_ohm must be positive, got {re_ohm}")
+    return emitter_resistor_cell(nx, size_strips(re_ohm, current_ma, kind))
 
 
 @gf.cell
@@ -535,17 +539,7 @@ def emitter_follower(nx: int = 1, pulldown_ohm: float = 1200.0, current_ma: floa
     check_nx(nx)
     if not pulldown_ohm > 0:
         raise ValueError(f"pulldown_ohm must be positive, got {pulldown_ohm}")
-    sizing = size_strips(pulldown_ohm, current_ma, "rppd")
-    component = gf.Component()
-    device, ends = add_degenerated_hbt(component, nx, sizing)
-    add_port(component, "C", device.collector, tech.METAL2, 90)
-    add_port(component, "B", device.base, tech.METAL1, 270)
-    add_port(component, "E", ends.top, tech.METAL2, 0)
-    add_port(component, "VEE", ends.bottom, tech.METAL2, 270)
-    component.info["strips"] = sizing.strips
-    component.info["strip_w_um"] = sizing.width_um
-    component.info["strip_l_um"] = sizing.length_um
-    return component
+    return emitter_resistor_cell(nx, size_strips(pulldown_ohm, current_ma, "rppd"))
 
 
 @gf.cell
