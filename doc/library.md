@@ -51,3 +51,20 @@ Every resistor is rppd, built from parallel strips of at least one square. Each 
 | Verilog | `python -m glowswing.verilog`, from the typical Liberty | `verilog/` |
 
 `make views` copies a fresh build over the committed LEF, Liberty and Verilog, and sign-off fails when the two differ.
+
+## Measured
+
+These figures come from `signoff run signoff/cml.toml` in `.ci/run` at commit 588fb21, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
+
+| figure | bound | measured | worst at |
+|---|---|---|---|
+| buf swing_mv | 250 to 380 | 267.7 to 335.1 | slow, 2.85 V, 125 °C |
+| buf tail_ma | 1.6 to 2.4 | 1.694 to 2.234 | slow, 2.85 V, 125 °C |
+| buf delay_ps | 8 at most, 4.5 aimed at typical | 2.56 typical, 3.41 slow | slow |
+| bias tail_ma | 1.6 to 2.4 | 1.699 to 2.257 | slow, 2.85 V, 125 °C |
+| bias startup_ok | 1 | 1 at all eight points | |
+| primitives worst_error_pct | 2 at most | 0.62 | the rsil load LS |
+| stress vce_max_v | 1.6 at most, 1.4 aimed | 1.414 | XQ3 of `cml_bias_1`, slow, −40 °C, 3.15 V |
+| stress vbc_max_v | 0.4 at most | 0.356 | slow, −40 °C, 2.85 V |
+
+The tail current has its least margin at the slow corner when hot, where VBE/RS falls and the resistors sit at wcs. The 1.4 V stress aim is missed by 14 mV on the bias cell's sense device, and that stands in the pending list.
