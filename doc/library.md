@@ -63,7 +63,7 @@ These figures come from `signoff run signoff/cml.toml` in `.ci/run` at commit 58
 | buf delay_ps | 8 at most, 4.5 aimed at typical | 2.56 typical, 3.41 slow | slow |
 | bias tail_ma | 1.6 to 2.4 | 1.699 to 2.257 | slow, 2.85 V, 125 °C |
 | bias startup_ok | 1 | 1 at all eight points | |
-| primitives worst_error_pct | 2 at most | 0.62 | the rsil load LS |
+| primitives worst_error_pct | 2 at most | 0.62 | RE of the rsil tail TS |
 | stress vce_max_v | 1.6 at most, 1.4 aimed | 1.414 | XQ3 of `cml_bias_1`, slow, −40 °C, 3.15 V |
 | stress vbc_max_v | 0.4 at most | 0.356 | slow, −40 °C, 2.85 V |
 
