@@ -74,7 +74,7 @@ First review
      - The first CI plan needed 80 minutes on two cores.
      - serious
      - The budget is 60 minutes on two cores, fmax steps by 10 GHz and bisects, and the primitives are one gallery cell.
-     - The CI wall time, run under ``taskset -c 0,1``.
+     - The CI wall time. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit df954be took 625 s. The divider's rate search is not built yet and will add to it.
    * - 13
      - The divider's power read from a supply shared with its bias and driver comes to about 30 mW.
      - moderate
