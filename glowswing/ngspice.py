@@ -38,7 +38,7 @@ def model_lines(process: str = "tt", hbt: str = "typ", res: str = "typ", cap: st
     ]
 
 
-def run(deck: str, folder: Path, timeout_s: float = 600.0) -> str:
+def run(deck: str, folder: Path) -> str:
     """Run one deck in batch mode, single-threaded, in its own folder; returns stdout.
 
     Raises RuntimeError when ngspice fails or reports an error, because a run
@@ -49,13 +49,9 @@ def run(deck: str, folder: Path, timeout_s: float = 600.0) -> str:
     shutil.copy(pdk_root() / KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-            capture_output=True, text=True, timeout=timeout_s,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"ngspice timed out in {folder}") from error
+    # No wall-time limit, so a result never depends on how busy the machine is;
+    # each deck bounds its own length by its stop time and step settings.
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0 or FAILURE.search(output):
