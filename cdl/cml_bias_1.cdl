@@ -18,7 +18,7 @@ XRS4 SENSE VEE VEE rppd w=0.6e-6 l=3.38e-6 m=1 b=0
 
 * sense device and its pull-up
 XQ3 SENSEC SENSE VEE VEE npn13G2 Nx=1
-XRD REF SENSEC VEE rppd w=0.5e-6 l=4.45e-6 m=1 b=0
+XRD REF SENSEC VEE rppd w=0.5e-6 l=4.9e-6 m=1 b=0
 XRP VCC REF VEE rppd w=0.5e-6 l=6.68e-6 m=1 b=0
 
 * follower onto VB, collector resistor and bleed

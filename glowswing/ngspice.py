@@ -12,7 +12,9 @@ KIT = "ihp-sg13g2"
 # model sections of the kit's corner libraries
 PROCESS_MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
+# A singular matrix during gmin stepping is only a warning, and the run goes on;
+# a run that really fails ends in one of these.
+FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
 def pdk_root() -> Path:

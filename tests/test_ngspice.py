@@ -52,3 +52,7 @@ def test_aborted_transient_raises(tmp_path):
 
 def test_timestep_message_counts_as_failure():
     assert ngspice.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+
+
+def test_gmin_stepping_warning_is_not_a_failure():
+    assert not ngspice.FAILURE.search("Warning: singular matrix:  check node x1.n3\nTrying gmin =   1.0000E-03 Note: One successful gmin step")

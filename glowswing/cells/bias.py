@@ -21,7 +21,7 @@ SCHEMATIC = (
     ("XRS3", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
     ("XRS4", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
     ("XQ3", "npn13G2", ("SENSEC", "SENSE", "VEE", "VEE"), {"Nx": 1}),
-    ("XRD", "rppd", ("REF", "SENSEC", "VEE"), {"w": 0.5, "l": 4.45, "m": 1, "b": 0}),
+    ("XRD", "rppd", ("REF", "SENSEC", "VEE"), {"w": 0.5, "l": 4.9, "m": 1, "b": 0}),
     ("XRP", "rppd", ("VCC", "REF", "VEE"), {"w": 0.5, "l": 6.68, "m": 1, "b": 0}),
     ("XQ4", "npn13G2", ("FC", "REF", "VB", "VEE"), {"Nx": 1}),
     ("XRC", "rppd", ("VCC", "FC", "VEE"), {"w": 0.5, "l": 5.63, "m": 1, "b": 0}),

@@ -14,7 +14,7 @@ The follower Q4 drops REF by one VBE onto VB:
 
 Q3 and Q4 run at about the same current (0.3 mA each), so their VBEs cancel and VB is a tail's VBE at I(Q2) plus I(Q2) * RE. Every tail on VB copies I(Q2), which we set to 2.09 mA at 3.0 V and 25 °C.
 
-The lift diode Q1 feeds Q2's collector one VBE below VCC and keeps Q2's VCE under 1.4 V at 3.15 V. RP from VCC to REF supplies Q3's collector current and the base currents of Q2 and Q4. RD drops about 0.6 V between REF and Q3's collector, which holds Q3's VCE near 1.4 V at 3.15 V and −40 °C. Q4's collector goes to VCC through RC, which drops 0.9 V, and the bleed RB keeps Q4 at 0.3 mA when no tail draws base current.
+The lift diode Q1 feeds Q2's collector one VBE below VCC and keeps Q2's VCE under 1.4 V at 3.15 V. RP from VCC to REF supplies Q3's collector current and the base currents of Q2 and Q4. RD drops 0.76 V between REF and Q3's collector at 3.15 V and −40 °C, which holds Q3's VCE at 1.35 V there. Hot, Q3 carries more current and the drop grows to 1.0 V, so Q3's VCE falls to 0.76 V at 3.15 V and 125 °C. Its base-collector junction is still reverse biased there (VBC = −0.02 V), and each further 0.1 µm of RD takes about 20 mV from that VCE. Q4's collector goes to VCC through RC, which drops 0.9 V, and the bleed RB keeps Q4 at 0.3 mA when no tail draws base current.
 
 Q3's current, and with it VBE(Q3), follows VCC through RP. Over 2.85 V to 3.15 V it moves the tail by 4 % to 6 %. It also rises with temperature, because REF falls, which offsets a part of the fall of VBE/RS when hot.
 
@@ -31,7 +31,7 @@ We did not use the plan's beta-helper loop (a current fed into Q2's collector, w
 | XRE1 to XRE4 | reference RE | REFE, SENSE | 99.8 Ω | 4 × (0.60 × 0.665) |
 | XRS1 to XRS4 | sense resistor | SENSE, VEE | 388 Ω | 4 × (0.60 × 3.38) |
 | XRP | REF pull-up | VCC, REF | 3.53 kΩ | 0.50 × 6.68 |
-| XRD | sense collector drop | REF, SENSEC | 2.40 kΩ | 0.50 × 4.45 |
+| XRD | sense collector drop | REF, SENSEC | 2.63 kΩ | 0.50 × 4.90 |
 | XRC | follower collector | VCC, FC | 3.00 kΩ | 0.50 × 5.63 |
 | XRB | bleed | VB, VEE | 3.77 kΩ | 0.50 × 7.15 |
 
@@ -51,19 +51,19 @@ Schematic level, kit models, the tail of `cml_buf_1` as load. The typical corner
 
 | corner | VCC (V) | T (°C) | bench tail (mA) | startup_ok | buffer tail (mA) | swing (mV) | VB droop (mV) | largest VCE (V) | largest VBC (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 3.00 | 25 | 2.092 | 1 | 2.089 | 311.8 | 6.9 | 1.272 | 0.312 |
-| typ | 2.85 | −40 | 2.162 | 1 | 2.144 | 322.0 | 5.9 | 1.566 | 0.322 |
-| typ | 2.85 | 125 | 1.860 | 1 | 1.878 | 278.8 | 9.0 | 1.088 | 0.279 |
-| typ | 3.15 | −40 | 2.257 | 1 | 2.238 | 336.0 | 5.8 | 1.374 | 0.336 |
-| typ | 3.15 | 125 | 1.972 | 1 | 1.991 | 295.3 | 8.8 | 1.373 | 0.296 |
-| slow | 2.85 | −40 | 1.981 | 1 | 1.965 | 318.2 | 6.7 | 1.602 | 0.346 |
-| slow | 2.85 | 125 | 1.699 | 1 | 1.716 | 274.3 | 9.9 | 1.087 | 0.275 |
-| slow | 3.15 | −40 | 2.070 | 1 | 2.053 | 332.4 | 6.5 | 1.414 | 0.332 |
-| slow | 3.15 | 125 | 1.802 | 1 | 1.819 | 290.6 | 9.6 | 1.351 | 0.291 |
+| typ | 3.00 | 25 | 2.094 | 1 | 2.091 | 312.1 | 6.9 | 1.207 | 0.312 |
+| typ | 2.85 | −40 | 2.163 | 1 | 2.145 | 322.1 | 5.9 | 1.517 | 0.322 |
+| typ | 2.85 | 125 | 1.862 | 1 | 1.880 | 279.0 | 9.0 | 1.088 | 0.279 |
+| typ | 3.15 | −40 | 2.259 | 1 | 2.240 | 336.2 | 5.8 | 1.307 | 0.336 |
+| typ | 3.15 | 125 | 1.975 | 1 | 1.994 | 295.8 | 8.8 | 1.372 | 0.296 |
+| slow | 2.85 | −40 | 1.982 | 1 | 1.966 | 318.3 | 6.7 | 1.555 | 0.346 |
+| slow | 2.85 | 125 | 1.700 | 1 | 1.717 | 274.5 | 9.9 | 1.067 | 0.275 |
+| slow | 3.15 | −40 | 2.072 | 1 | 2.054 | 332.6 | 6.5 | 1.348 | 0.333 |
+| slow | 3.15 | 125 | 1.804 | 1 | 1.822 | 291.0 | 9.6 | 1.350 | 0.291 |
 
-Made by `.venv/bin/python benches/bias_startup.py --junctions` on the tree at commit ed66d29 with this cell added. The run prints every HBT's VCE and VBC in both input states.
+Made by `.venv/bin/python benches/bias_startup.py --junctions` at the commit that lengthens XRD to 4.90 µm. The run prints every HBT's VCE and VBC in both input states.
 
-The tail stays within 1.6 mA to 2.4 mA with about 6 % margin at each end, at 1.70 mA (slow, 2.85 V, 125 °C) and 2.26 mA (typical, 3.15 V, −40 °C). The largest VCE at 3.15 V is 1.414 V, on the sense HBT Q3 at the slow corner and −40 °C, just over the 1.4 V aim and under the 1.6 V limit. The 1.60 V at 2.85 V is Q3 too, where VCE is not limited. The largest forward VBC is 0.346 V, on the buffer's tail at the slow corner, 2.85 V and −40 °C. Within the bias cell it is 0.246 V on Q2.
+The tail stays within 1.6 mA to 2.4 mA with about 6 % margin at each end, at 1.70 mA (slow, 2.85 V, 125 °C) and 2.26 mA (typical, 3.15 V, −40 °C). The largest VCE at 3.15 V is 1.372 V, on the reference HBT Q2 at the typical corner and 125 °C, 28 mV under the 1.4 V aim. Q2's VCE is VCC less the VBEs of Q1 and Q3 and the drop on RE, none of which RD touches. Q3 peaks at 1.348 V (slow, −40 °C). The 1.56 V at 2.85 V is Q3 too, where VCE is not limited. The sign-off run on the extracted cells (`signoff run signoff/cml.toml`) gives the same two figures, 1.3721 V on Q2 and 1.3477 V on Q3. The largest forward VBC is 0.346 V, on the buffer's tail at the slow corner, 2.85 V and −40 °C. Within the bias cell it is 0.246 V on Q2.
 
 VB falls by 6 mV to 10 mV under 60 µA of base current, which is more than the 1 mV aimed for. The follower runs at 0.3 mA, so its emitter resistance is about 90 Ω, and the tail current falls by about 2.3 %. The drop scales with the load, so a row fed from both ends sees half of it. Running Q4 at more current lowers the drop in proportion and adds to the cell's current.
 
