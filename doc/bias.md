@@ -61,7 +61,7 @@ Schematic level, kit models, the tail of `cml_buf_1` as load. The typical corner
 | slow | 3.15 | −40 | 2.072 | 1 | 2.054 | 332.6 | 6.5 | 1.348 | 0.333 |
 | slow | 3.15 | 125 | 1.804 | 1 | 1.822 | 291.0 | 9.6 | 1.350 | 0.291 |
 
-Made by `.venv/bin/python benches/bias_startup.py --junctions` at the commit that lengthens XRD to 4.90 µm. The run prints every HBT's VCE and VBC in both input states.
+Made by `.venv/bin/python benches/bias_startup.py --junctions` at commit aaa9f41. The run prints every HBT's VCE and VBC in both input states.
 
 The tail stays within 1.6 mA to 2.4 mA with about 6 % margin at each end, at 1.70 mA (slow, 2.85 V, 125 °C) and 2.26 mA (typical, 3.15 V, −40 °C). The largest VCE at 3.15 V is 1.372 V, on the reference HBT Q2 at the typical corner and 125 °C, 28 mV under the 1.4 V aim. Q2's VCE is VCC less the VBEs of Q1 and Q3 and the drop on RE, none of which RD touches. Q3 peaks at 1.348 V (slow, −40 °C). The 1.56 V at 2.85 V is Q3 too, where VCE is not limited. The sign-off run on the extracted cells (`signoff run signoff/cml.toml`) gives the same two figures, 1.3721 V on Q2 and 1.3477 V on Q3. The largest forward VBC is 0.346 V, on the buffer's tail at the slow corner, 2.85 V and −40 °C. Within the bias cell it is 0.246 V on Q2.
 
