@@ -54,17 +54,17 @@ Every resistor is rppd, built from parallel strips of at least one square. Each 
 
 ## Measured
 
-These figures come from `signoff run signoff/cml.toml` in `.ci/run` at commit 588fb21, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
+These figures come from `signoff run signoff/cml.toml` in `.ci/run` at commit c131afa, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
 
 | figure | bound | measured | worst at |
 |---|---|---|---|
-| buf swing_mv | 250 to 380 | 267.7 to 335.1 | slow, 2.85 V, 125 °C |
-| buf tail_ma | 1.6 to 2.4 | 1.694 to 2.234 | slow, 2.85 V, 125 °C |
+| buf swing_mv | 250 to 380 | 267.9 to 335.4 | slow, 2.85 V, 125 °C |
+| buf tail_ma | 1.6 to 2.4 | 1.696 to 2.236 | slow, 2.85 V, 125 °C |
 | buf delay_ps | 8 at most, 4.5 aimed at typical | 2.56 typical, 3.41 slow | slow |
-| bias tail_ma | 1.6 to 2.4 | 1.699 to 2.257 | slow, 2.85 V, 125 °C |
+| bias tail_ma | 1.6 to 2.4 | 1.700 to 2.259 | slow, 2.85 V, 125 °C |
 | bias startup_ok | 1 | 1 at all eight points | |
 | primitives worst_error_pct | 2 at most | 0.62 | RE of the rsil tail TS |
 | stress vce_max_v | 1.6 at most, 1.4 aimed | 1.372 | XQ2 of `cml_bias_1`, typical, 125 °C, 3.15 V |
-| stress vbc_max_v | 0.4 at most | 0.356 | slow, −40 °C, 2.85 V |
+| stress vbc_max_v | 0.4 at most | 0.357 | slow, −40 °C, 2.85 V |
 
 The tail current has its least margin at the slow corner when hot, where VBE/RS falls and the resistors sit at wcs.
