@@ -29,7 +29,7 @@ VBC_MAX_V = 0.4
 ROW_TAILS = 20
 INPUT_SWING_V = 0.3
 
-BIAS_HBTS = ("xq1", "xq2", "xq3", "xq4")
+BIAS_HBTS = ("xq1", "xq2", "xq3", "xq4", "xq5")
 
 
 def compose(deck: str, corner: str, vdd: float, celsius: float, cells: list[Path]) -> str:

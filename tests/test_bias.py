@@ -77,6 +77,7 @@ def test_hbt_terminals_of_the_cell():
     hbts = bias.hbt_terminals(bias.BIAS_CDL.read_text(), "cml_bias_1")
     assert set(hbts) == set(bias.BIAS_HBTS)
     assert hbts["xq4"] == ("fc", "ref", "vb")
+    assert hbts["xq5"] == ("sense", "sense", "we")
 
 
 

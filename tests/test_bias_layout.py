@@ -77,10 +77,10 @@ def test_strips_follow_the_table():
 
 
 def test_strip_current_just_past_its_limit_is_refused(monkeypatch):
-    # four 0.6 um strips carry 0.72 mA each, so 2.4 mA nominal at 1.2 times
-    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 2.4)
+    # three 0.6 um strips carry 0.72 mA each, so 1.8 mA nominal at 1.2 times
+    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 1.8)
     bias.strips_of("XRS")
-    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 2.41)
+    monkeypatch.setitem(bias.BRANCH_MA, "XRS", 1.81)
     with pytest.raises(ValueError, match="XRS strips of 0.6 um carry"):
         bias.strips_of("XRS")
 
@@ -106,6 +106,22 @@ def test_an_hbt_other_than_nx_1_is_refused(monkeypatch):
     monkeypatch.setattr(bias, "SCHEMATIC", edited("XQ4", Nx=2))
     with pytest.raises(ValueError, match="XQ4 must be an npn13G2 with Nx=1"):
         bias.check_hbt("XQ4")
+
+
+@pytest.mark.parametrize("nx", [0, 11, "8"])
+def test_q5_outside_the_kit_range_is_refused(monkeypatch, nx):
+    monkeypatch.setattr(bias, "SCHEMATIC", edited("XQ5", Nx=nx))
+    with pytest.raises(ValueError, match="XQ5 must be an npn13G2 with Nx from 1 to 10"):
+        bias.check_hbt("XQ5", primitives.NX_MAX)
+
+
+def test_worst_current_is_the_greater_in_either_order(monkeypatch):
+    # 0.56 mA at 1.2 times is under the hot figure, 0.8 mA at 1.2 times is over it
+    monkeypatch.setitem(bias.HOT_WORST_MA, "XRW", 0.83)
+    monkeypatch.setitem(bias.BRANCH_MA, "XRW", 0.56)
+    assert bias.worst_ma("XRW") == pytest.approx(0.83)
+    monkeypatch.setitem(bias.BRANCH_MA, "XRW", 0.8)
+    assert bias.worst_ma("XRW") == pytest.approx(0.96)
 
 
 def test_an_instance_missing_from_the_table_is_refused(monkeypatch):
@@ -167,9 +183,21 @@ def test_ports_and_size(cell):
     assert template.sites_for(boundary.width()) == bias.SITES
 
 
+def emitter_rows(cell) -> list[int]:
+    """Emitter count of each drawn npn13G2, taking a row of emitters at the kit's pitch as one device."""
+    centres = sorted((round(box.center().y, 3), box.center().x) for box in boxes(cell, (33, 0)))
+    counts, last = [], None
+    for y, x in centres:
+        if last is not None and last[0] == y and abs(x - last[1] - primitives.EMITTER_PITCH_UM) < 1e-3:
+            counts[-1] += 1
+        else:
+            counts.append(1)
+        last = (y, x)
+    return counts
+
+
 def test_devices_match_the_table(cell):
-    drawn = Counter()
-    drawn[("npn13G2", 1)] = len(boxes(cell, (33, 0)))
+    drawn = Counter(("npn13G2", nx) for nx in emitter_rows(cell))
     for body in boxes(cell, tech.POLYRES):
         drawn[("rppd", round(body.width(), 3), round(body.height(), 3))] += 1
     wanted = Counter()
@@ -217,6 +245,49 @@ def test_a_longer_rb_that_reaches_the_collector_wire_is_refused(monkeypatch):
     monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRB": 9.0}))
     with pytest.raises(ValueError, match="RB of 9.0 um"):
         bias.draw_bias(gf.Component())
+
+
+def test_q5_wider_than_its_column_is_refused(monkeypatch):
+    # Nx = 8 is the widest that fits beside the strip columns in the cell's sites
+    monkeypatch.setattr(bias, "SCHEMATIC", edited("XQ5", Nx=9))
+    with pytest.raises(ValueError, match="Q5 with Nx=9 does not fit"):
+        bias.draw_bias(gf.Component())
+
+
+def test_a_longer_rw_that_reaches_q5_is_refused(monkeypatch):
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRW": 4.47}))
+    bias.draw_bias(gf.Component())
+    monkeypatch.setattr(bias, "SCHEMATIC", lengths({"XRW": 4.475}))
+    with pytest.raises(ValueError, match="RW of 4.475 um reaches Q5"):
+        bias.draw_bias(gf.Component())
+
+
+def test_q5_low_enough_to_crowd_the_vb_landing_is_refused(monkeypatch):
+    # the run to Q5's collector keeps 0.24 um from the VB landing at a raise of 0.24 um
+    monkeypatch.setattr(bias, "SINK_RAISE", 0.24)
+    bias.draw_bias(gf.Component())
+    monkeypatch.setattr(bias, "SINK_RAISE", 0.235)
+    with pytest.raises(ValueError, match="of the run to Q5"):
+        bias.draw_bias(gf.Component())
+
+
+def test_q5_raised_past_the_sense_column_is_refused(monkeypatch):
+    # at a raise of 3.93 um the run to Q5's collector reaches the top of the sense column
+    monkeypatch.setattr(bias, "SINK_RAISE", 3.93)
+    bias.draw_bias(gf.Component())
+    monkeypatch.setattr(bias, "SINK_RAISE", 3.935)
+    with pytest.raises(ValueError, match="misses the sense column"):
+        bias.draw_bias(gf.Component())
+
+
+def test_run_to_q5_carries_its_hot_current(cell):
+    # Q5's column starts at 17.78 um, and its rail drops lie under 5 um
+    dbu, worst = cell.kcl.dbu, bias.worst_ma("XQ5")
+    column = db.Region(db.DBox(17.78, 5.0, bias.SITES * template.SITE_WIDTH, 20.0).to_itype(dbu))
+    cuts = region(cell, tech.VIA2).inside(column)
+    assert cuts.count() * tech.EM_VIA_MA >= worst
+    run = region(cell, tech.METAL3) & column
+    assert run.count() == 1 and run.bbox().height() * dbu * tech.EM_METAL_MA_PER_UM >= worst
 
 
 def test_build_knows_the_cell():

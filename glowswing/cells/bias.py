@@ -1,4 +1,4 @@
-"""Row bias endcap: a VBE/R reference whose emitter follower drives the VB rail."""
+"""Row bias endcap: a VBE/R reference with a delta-VBE/R part, whose emitter follower drives the VB rail."""
 
 import math
 import re
@@ -16,13 +16,18 @@ SCHEMATIC = (
     ("XRE2", "rppd", ("REFE", "SENSE", "VEE"), {"w": 0.6, "l": 0.665, "m": 1, "b": 0}),
     ("XRE3", "rppd", ("REFE", "SENSE", "VEE"), {"w": 0.6, "l": 0.665, "m": 1, "b": 0}),
     ("XRE4", "rppd", ("REFE", "SENSE", "VEE"), {"w": 0.6, "l": 0.665, "m": 1, "b": 0}),
-    ("XRS1", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
-    ("XRS2", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
-    ("XRS3", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
-    ("XRS4", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.38, "m": 1, "b": 0}),
+    ("XRS1", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.47, "m": 1, "b": 0}),
+    ("XRS2", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.47, "m": 1, "b": 0}),
+    ("XRS3", "rppd", ("SENSE", "VEE", "VEE"), {"w": 0.6, "l": 3.47, "m": 1, "b": 0}),
     ("XQ3", "npn13G2", ("SENSEC", "SENSE", "VEE", "VEE"), {"Nx": 1}),
     ("XRD", "rppd", ("REF", "SENSEC", "VEE"), {"w": 0.5, "l": 4.9, "m": 1, "b": 0}),
     ("XRP", "rppd", ("VCC", "REF", "VEE"), {"w": 0.5, "l": 6.68, "m": 1, "b": 0}),
+    ("XQ5", "npn13G2", ("SENSE", "SENSE", "WE", "VEE"), {"Nx": 8}),
+    ("XRW1", "rppd", ("WE", "VEE", "VEE"), {"w": 0.6, "l": 0.615, "m": 1, "b": 0}),
+    ("XRW2", "rppd", ("WE", "VEE", "VEE"), {"w": 0.6, "l": 0.615, "m": 1, "b": 0}),
+    ("XRW3", "rppd", ("WE", "VEE", "VEE"), {"w": 0.6, "l": 0.615, "m": 1, "b": 0}),
+    ("XRW4", "rppd", ("WE", "VEE", "VEE"), {"w": 0.6, "l": 0.615, "m": 1, "b": 0}),
+    ("XRW5", "rppd", ("WE", "VEE", "VEE"), {"w": 0.6, "l": 0.615, "m": 1, "b": 0}),
     ("XQ4", "npn13G2", ("FC", "REF", "VB", "VEE"), {"Nx": 1}),
     ("XRC", "rppd", ("VCC", "FC", "VEE"), {"w": 0.5, "l": 5.63, "m": 1, "b": 0}),
     ("XRB", "rppd", ("VB", "VEE", "VEE"), {"w": 0.5, "l": 7.15, "m": 1, "b": 0}),
@@ -31,17 +36,22 @@ SCHEMATIC = (
 # Nominal current of each branch in mA at 3.0 V and 25 C. Q4 carries the bleed and
 # the base currents of a row's tails on top of it.
 BRANCH_MA = {
-    "XQ1": 2.1, "XQ2": 2.1, "XRE": 2.1, "XRS": 2.1,
+    "XQ1": 2.1, "XQ2": 2.1, "XRE": 2.1, "XRS": 1.56,
     "XQ3": 0.3, "XRD": 0.3, "XRP": 0.35,
     "XQ4": 0.4, "XRC": 0.4, "XRB": 0.3,
+    "XQ5": 0.56, "XRW": 0.56,
 }
 
-SITES = 37
+# Q5's share rises when hot, to 0.83 mA at 3.15 V, 125 C and bcs resistors, which is
+# more than 1.2 times its nominal current, so its branch is sized for that figure.
+HOT_WORST_MA = {"XQ5": 0.83, "XRW": 0.83}
+
+SITES = 79
 
 # horizontal plan, in um from the cell's left edge
 COLUMN_MARGIN = 0.02
 STRIP_COLUMN_PITCH = 1.32
-RS_TRACK = 14
+RS_TRACK = 16
 
 # rppd strips as the kit draws them: implants reach 0.61 um past the body's ends and
 # 0.2 um past its sides, and a barred end's Metal1 reaches 0.73 um past the body
@@ -54,6 +64,10 @@ STRIP_BODY_BOTTOM = round(template.CORE_Y[0] + STRIP_BAR_METAL1, 6)
 HUNG_BODY_TOP = 20.83
 DEVICE_HEIGHT = primitives.DEVICE_TOP_UM - primitives.DEVICE_BOTTOM_UM
 
+# Q5 stands this far above the lower tier, so that the Metal3 run from the sense
+# column to its collector passes over the VB landing.
+SINK_RAISE = 1.0
+
 WIRE = 0.3
 WIRE_SPACE = 0.3
 NARROW_ENCLOSURE = 0.01
@@ -65,7 +79,11 @@ VB_LANDING = 0.7
 # then applies across the kit's 0.23 um gap.
 COLLECTOR_WIRE_OFFSET = 0.25
 
+# Via2 from the run to Q5's collector over this length of its landing
+SINK_VIA_LENGTH = 1.0
+
 METAL2_SPACE = 0.21
+METAL3_WIDE_SPACE = 0.24
 VIA_SPACE = 0.22
 
 # Metal4 straps that the block's grid lands on the cell, centres in um from its left edge
@@ -96,13 +114,17 @@ def instances(pattern: str) -> list[tuple]:
 
 
 def worst_ma(branch: str) -> float:
-    return BRANCH_MA[branch] * tech.WORST_CURRENT_FACTOR
+    return max(BRANCH_MA[branch] * tech.WORST_CURRENT_FACTOR, HOT_WORST_MA.get(branch, 0.0))
 
 
-def check_hbt(name: str) -> None:
+def check_hbt(name: str, largest_nx: int = 1) -> int:
+    """Emitter count of one HBT of the table, which must be an npn13G2 of 1 to largest_nx emitters."""
     ((_, model, _, parameters),) = instances(name)
-    if model != "npn13G2" or parameters.get("Nx") != 1:
-        raise ValueError(f"{name} must be an npn13G2 with Nx=1, the table gives {model} {parameters}")
+    nx = parameters.get("Nx")
+    if model != "npn13G2" or not (isinstance(nx, int) and 1 <= nx <= largest_nx):
+        allowed = "Nx=1" if largest_nx == 1 else f"Nx from 1 to {largest_nx}"
+        raise ValueError(f"{name} must be an npn13G2 with {allowed}, the table gives {model} {parameters}")
+    return nx
 
 
 def strips_of(group: str) -> primitives.StripSet:
@@ -266,6 +288,15 @@ def base_landing(component: gf.Component, device: primitives.HbtTerminals, side:
     return landing
 
 
+def diode_loop(component: gf.Component, device: primitives.HbtTerminals) -> None:
+    """Metal1 from the base strip round the right of the emitters onto the collector strip."""
+    loop_x = tech.snap(device.base.x2 + WIRE_SPACE)
+    rect(component, tech.METAL1, Box(device.base.x2 - 0.1, device.base.y1, loop_x + WIRE, device.base.y2))
+    rect(component, tech.METAL1, Box(device.collector.x2 - 0.1, device.collector.y1, loop_x + WIRE,
+                                     device.collector.y1 + WIRE))
+    rect(component, tech.METAL1, Box(loop_x, device.base.y1, loop_x + WIRE, device.collector.y1 + WIRE))
+
+
 def tie_corner(component: gf.Component, tie: Box) -> Box:
     corner = Box(tie.x1, tie.y1, tie.x2, tie.y1 + 0.5)
     primitives.via1_array(component, corner)
@@ -285,13 +316,15 @@ def draw_bias(component: gf.Component) -> gf.Component:
 
     The left column holds the lift diode Q1 over the reference Q2, with RE under Q2.
     The right column holds the sense device Q3 over the follower Q4, with RS under Q4.
-    The single strips stand in three columns beyond them, RP and RC hung from VCC.
+    The single strips stand in three columns beyond them, RP and RC hung from VCC,
+    and the last column holds the delta-VBE device Q5 over RW.
     """
     for name in ("XQ1", "XQ2", "XQ3", "XQ4"):
         check_hbt(name)
-    re_strips, rs_strips = strips_of("XRE"), strips_of("XRS")
+    sink_nx = check_hbt("XQ5", primitives.NX_MAX)
+    re_strips, rs_strips, rw_strips = strips_of("XRE"), strips_of("XRS"), strips_of("XRW")
     rd, rp, rc, rb = (strips_of(name) for name in ("XRD", "XRP", "XRC", "XRB"))
-    reference = worst_ma("XQ2")
+    reference, sink = worst_ma("XQ2"), worst_ma("XQ5")
 
     width = tech.snap(SITES * template.SITE_WIDTH)
     column = primitives.hbt_width(1)
@@ -300,8 +333,11 @@ def draw_bias(component: gf.Component) -> gf.Component:
     strip_x = [tech.snap(COLUMN_MARGIN + 2 * column + primitives.PSD_SPACE_UM + STRIP_IMPLANT_SIDE
                          + primitives.HEAD_WIDENING_UM + index * STRIP_COLUMN_PITCH) for index in range(3)]
     widest = max(sizing.width_um for sizing in (rd, rp, rc, rb))
-    if strip_x[-1] + widest + STRIP_IMPLANT_SIDE + primitives.PSD_SPACE_UM > width + 1e-9:
-        raise ValueError(f"the strip columns do not fit in {SITES} sites")
+    sink_left = tech.snap(strip_x[-1] + widest + STRIP_IMPLANT_SIDE + primitives.PSD_SPACE_UM
+                          + primitives.HEAD_WIDENING_UM)
+    sink_x = tech.snap(sink_left - primitives.DEVICE_LEFT_UM)
+    if sink_left + primitives.hbt_width(sink_nx) + primitives.PSD_SPACE_UM > width + 1e-9:
+        raise ValueError(f"Q5 with Nx={sink_nx} does not fit in {SITES} sites")
 
     # RS stands on the lowest Metal1 that clears the VB track, and the tiers on RS
     rs_ends = primitives.add_strips(component, template.track_x(RS_TRACK), STRIP_BODY_BOTTOM, rs_strips)
@@ -316,6 +352,7 @@ def draw_bias(component: gf.Component) -> gf.Component:
     q1 = primitives.add_hbt(component, left_x, upper_y)
     q4 = primitives.add_hbt(component, right_x, lower_y)
     q3 = primitives.add_hbt(component, right_x, upper_y)
+    q5 = primitives.add_hbt(component, sink_x, tech.snap(lower_y + SINK_RAISE), sink_nx)
 
     # RE under the reference
     re_span = (re_strips.strips - 1) * re_strips.pitch_um + re_strips.width_um
@@ -336,6 +373,13 @@ def draw_bias(component: gf.Component) -> gf.Component:
     if rb_ends.top.y2 + WIRE_SPACE > q4.collector.y1:
         raise ValueError(f"RB of {rb.length_um} um reaches the follower's collector wire")
 
+    # RW under Q5's emitters, standing on the same Metal1 as RS
+    rw_span = (rw_strips.strips - 1) * rw_strips.pitch_um + rw_strips.width_um
+    rw_ends = primitives.add_strips(component, tech.snap(q5.emitter.center[0] - rw_span / 2), STRIP_BODY_BOTTOM,
+                                    rw_strips)
+    if rw_ends.outline.y2 + primitives.PSD_SPACE_UM > q5.outline.y1:
+        raise ValueError(f"RW of {rw_strips.length_um} um reaches Q5")
+
     # implant up to the left edge, so that a neighbour's merges with it
     rect(component, tech.PSD, Box(0.0, q2.outline.y1, q2.outline.x1, q1.outline.y2))
 
@@ -346,17 +390,16 @@ def draw_bias(component: gf.Component) -> gf.Component:
             rect(component, tech.METAL1, Box(low.x1, low.y2, low.x2, high.y1))
     rect(component, tech.METAL1, Box(q2.tie_right.x2, q2.tie_right.y1, q4.tie_left.x1, q1.tie_left.y2))
 
-    # ties down to the VEE rail at both outer edges
+    # ties down to the VEE rail at both outer edges, and Q5's own
     tie_drops = []
     for tie in (q2.tie_left, q4.tie_right):
         corner = tie_corner(component, tie)
         tie_drops.append(rail_drop(component, SITES, tie.x1, tie.x2, corner.y2, template.VEE_Y, worst_ma("XQ3")))
+    corner = tie_corner(component, q5.tie_left)
+    rail_drop(component, SITES, q5.tie_left.x1, q5.tie_left.x2, corner.y2, template.VEE_Y, 0.0)
 
     # lift diode Q1 from VCC onto the reference's collector
-    loop_x = tech.snap(q1.base.x2 + WIRE_SPACE)
-    rect(component, tech.METAL1, Box(q1.base.x2 - 0.1, q1.base.y1, loop_x + WIRE, q1.base.y2))
-    rect(component, tech.METAL1, Box(q1.collector.x2 - 0.1, q1.collector.y1, loop_x + WIRE, q1.collector.y1 + WIRE))
-    rect(component, tech.METAL1, Box(loop_x, q1.base.y1, loop_x + WIRE, q1.collector.y1 + WIRE))
+    diode_loop(component, q1)
     lift_drop = rail_drop(component, SITES, q1.collector.x1, q1.collector.x2, q1.collector.y2 - 0.2, template.VCC_Y,
                           reference)
     wire(component, tech.METAL2, Box(q2.collector.x1, q2.collector.y1, q2.collector.x2, q1.emitter.y2), reference)
@@ -378,14 +421,26 @@ def draw_bias(component: gf.Component) -> gf.Component:
     rs_drop = rail_drop(component, SITES, rs_ends.bottom.x1, rs_ends.bottom.x2, rs_ends.bottom.y2, template.VEE_Y,
                         reference)
 
-    # sense base up from RS on Metal3
+    # sense base up from RS on Metal3, which also carries Q5's current
     sense = base_landing(component, q3, -1, right_x)
     stack = Box(sense.x1, tech.snap(sense.y1 - 0.45), sense.x2, sense.y1 - 0.05)
     rect(component, tech.METAL2, Box(sense.x1, stack.y1, sense.x2, sense.y2))
     primitives.via_array(component, stack, tech.VIA2)
     foot = Box(sense.x1, tech.snap(rs_ends.top.y2 - 0.8), sense.x2, rs_ends.top.y2)
-    primitives.via_array(component, foot, tech.VIA2)
-    rect(component, tech.METAL3, Box(sense.x1, foot.y1, sense.x2, stack.y2))
+    primitives.via_array(component, foot, tech.VIA2, sink)
+    sense_column = wire(component, tech.METAL3, Box(sense.x1, foot.y1, sense.x2, stack.y2), sink)
+
+    # Q5's collector and base from the sense column
+    sink_run = Box(sense.x1, q5.collector.y1, tech.snap(q5.collector.x1 + SINK_VIA_LENGTH), q5.collector.y2)
+    if not (sense_column.y1 <= sink_run.y1 and sink_run.y2 <= sense_column.y2):
+        raise ValueError("the run to Q5's collector misses the sense column")
+    wire(component, tech.METAL3, sink_run, sink)
+    primitives.via_array(component, Box(q5.collector.x1, sink_run.y1, sink_run.x2, sink_run.y2), tech.VIA2, sink)
+    diode_loop(component, q5)
+
+    # Q5's emitter through RW to the VEE rail
+    wire(component, tech.METAL2, Box(rw_ends.top.x1, rw_ends.top.y1, rw_ends.top.x2, q5.emitter.y2), sink)
+    rail_drop(component, SITES, rw_ends.bottom.x1, rw_ends.bottom.x2, rw_ends.bottom.y2, template.VEE_Y, sink)
 
     # sense emitter to its own ring, which carries it to the ties
     if (primitives.RING_OUTER_UM - primitives.RING_INNER_UM) * tech.EM_METAL1_MA_PER_UM < worst_ma("XQ3"):
@@ -458,6 +513,8 @@ def draw_bias(component: gf.Component) -> gf.Component:
         raise ValueError(f"the VB landing at x = {VB_STRAP_X} is off the bleed wire")
     if landing.y1 < template.CORE_Y[0] or landing.y2 > template.CORE_Y[1]:
         raise ValueError(f"the VB landing {landing} leaves the core")
+    if landing.y2 + METAL3_WIDE_SPACE > sink_run.y1:
+        raise ValueError(f"the VB landing {landing} comes within {METAL3_WIDE_SPACE} um of the run to Q5")
     primitives.via_array(component, Box(landing.x1, bleed_y, landing.x2, bleed_y + WIRE), tech.VIA2, follower)
     rect(component, tech.METAL3, landing)
     rect(component, tech.METAL3_PIN, landing)
