@@ -15,7 +15,7 @@ CELLS   := cml_buf_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef extract lib verilog block views heads test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog block views heads study test pytest signoff lock clean
 
 all: env gds lef lib verilog block
 
@@ -82,6 +82,10 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# divider speed study at schematic level, about 15 minutes on eight cores; not part of the tests
+study: env
+	$(PY) benches/divider_study.py --folder build/study --jobs $(JOBS)
 
 # tests and sign-off
 test: all heads pytest signoff
