@@ -54,7 +54,7 @@ First review
      - The rail budget added the limits of Metal1 and Metal3, but current divides by conductance.
      - moderate
      - A rail segment carries at most 2.6 mA, and the strap pitch follows from the worst current of both rows on a rail (case 4 below).
-     - The spec row rail_segment of the rails bench on the routed ``cml_clkdiv``, held by ``tests/test_rails.py::test_block_rail_segment_row`` while signoff takes no figure from that bench. Its ladder model of each rail joins Metal1 and Metal3 at every cell stitch, so the two share the current by conductance. The row reads 3.18 mA on one rail and stays open in ``signoff/pending`` (see the block note, section Results).
+     - The spec row rail_segment of the rails bench on the routed ``cml_clkdiv``, held by ``tests/test_rails.py::test_block_rail_segment_row`` while signoff takes no figure from that bench. Its ladder model of each rail joins Metal1 and Metal3 at every cell stitch, so the two share the current by conductance. The row reads 3.59 mA on one rail and stays open in ``signoff/pending`` (see the block note, section Results).
    * - 9
      - At the slow corner no stack keeps VX above the receiver's threshold at 1.08 V, and −40 °C was not checked.
      - serious
@@ -114,7 +114,7 @@ These cases came from a reading of the plan. Each was run at schematic level whe
      - The strap pitch was derived from one row's current, but each VCC and VEE rail feeds two rows. Facing buffers need straps about 14 µm apart, not 20 µm.
      - held, by hand
      - The block's strap pitch is derived from the summed worst current of both rows on a rail, and each rail segment of the placed block is checked against 2.6 mA.
-     - ``tests/test_block.py::test_strap_pitch_from_both_rows`` holds the 13.44 µm pitch to the two-row limit of 13.98 µm from the Liberty, and the rail_segment row checks each rail of the placed block. The sum assumes current spread evenly along a row, and two facing buffers beside a strap put 3.18 mA in one segment, so the row stays open.
+     - ``tests/test_block.py::test_strap_pitch_from_both_rows`` holds the 13.44 µm pitch to the two-row limit of 14.02 µm from the Liberty, and the rail_segment row checks each rail of the placed block. The sum assumes current spread evenly along a row, and two facing buffers beside a strap put 3.59 mA in one segment, so the row stays open.
 
 Review of the block, latch, flip-flop and divider
 -------------------------------------------------
@@ -154,9 +154,9 @@ These findings came from a reading of steps 2 to 4 of the plan, with a mock Open
      - A divider with its slave clock pair swapped toggles 32 times in 32 input periods at 78 GHz, so a count alone passes it.
      - moderate
      - A passing frequency also needs a fixed output phase, and the clock-swap fault must fail the low-frequency row too.
-     - Not covered yet. The rate judge comes with the divider study in step 3.
+     - The rate judge ``glowswing/rate.py`` holds every output edge to 0.1 input period of the edges' mean phase, taken on the circle. ``tests/test_rate.py::test_swapped_clock_pair_fails_on_phase`` passes the count and swing of the finding's case and fails it on phase. On the schematic divider with the slave's clock pair swapped, ``tests/test_divider.py::test_swapped_slave_clock_fails`` fails it at 40 GHz, where the search starts. The same schematic locks to the clock and passes the rule at 60 GHz (the divider study note, section The swapped clock), so the search's first step and the low-frequency row are what catch it. The clock-swap fault entries on div2_fmax and div2_low come with ``cml_div2_1`` in step 5 and stay in ``signoff/pending``.
    * - 23
      - The plan's latch at 2 mA with today's bias divides only to about 65 GHz at the slow corner.
      - serious
      - A schematic divider study picks tail current, swing, follower current, bias temperature behaviour, topology and a wiring budget before the latch is drawn.
-     - Not covered yet. The study is step 3.
+     - The divider study note, whose table is made by ``make study``. Today's bias takes the chosen latch from 67 GHz to 64 GHz at the slow corner, and ``cml_bias_1`` now carries a ΔVBE/R part that holds its current hot. No point reaches 80 GHz at the slow corner within 22 mW at schematic level (67 GHz for the chosen point, 70 GHz at best with 1 fF of wiring), so the miss stays open in ``signoff/pending`` as plan:study:div2_slow_fmax until the extracted divider's rate bench judges it in step 5.

@@ -198,3 +198,21 @@ def test_incomplete_diagnostics_raise():
     results = [{"kind": "fmax", "point": divider_study.asdict(divider_study.BASE), "corner": "slow", "fmax_ghz": 70.0}]
     with pytest.raises(ValueError, match="diagnostic"):
         divider_study.limits(results)
+
+
+def test_power_against_hand_sum(tmp_path):
+    # two tails at the bias cell's 2.09 mA for a 2 mA tail, and two 1 mA followers, from 3.0 V
+    point = Point(tail_ma=2.0, swing_mv=300.0, bias="vbe")
+    run = divider.run_rate(point, "typ", 40.0, tmp_path)
+    follower_ma = (3.0 - divider.LEVEL_SWING_V / 2 - divider.buf.vbe(1.0)) / divider.follower_pulldown_ohm(1.0) * 1e3
+    assert run.power_mw == pytest.approx(3.0 * (2 * 2.09 + 2 * follower_ma), rel=0.03)
+
+
+def test_static_figures_against_hand_values(tmp_path):
+    found = divider.static_check(Point(), tmp_path)
+    # the latch tail's VCE from the headroom table at 3.15 V and 125 C, and the on data pair's
+    # forward VBC, which is the static swing itself
+    assert found["vce_max_v"][1] == pytest.approx(1.328, abs=0.08)
+    assert "xmq7" in found["vce_max_v"][0] or "xsq7" in found["vce_max_v"][0]
+    assert found["vbc_max_v"][1] == pytest.approx(found["swing_max_mv"][1] / 1e3, abs=0.01)
+    assert found["swing_min_mv"][1] < 350.0 < found["swing_max_mv"][1]

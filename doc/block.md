@@ -9,16 +9,16 @@ The flow is our own OpenROAD Tcl in `block/cml_clkdiv/`, run by `make block` (an
 | item | value |
 |---|---|
 | rows | three `CmlSite` rows, N, FS, N |
-| core | 127.68 µm × 68.04 µm, from (9.60, 22.68) |
-| die | 146.88 µm × 113.40 µm |
+| core | 181.44 µm × 68.04 µm, from (9.60, 22.68) |
+| die | 200.64 µm × 113.40 µm |
 | endcaps | `cml_bias_1` at both ends of every row, the right one mirrored (FN or S) |
-| utilisation | 66 % (cells and endcaps over the core, fill not counted) |
-| fill | 49 fill cells, four from the netlist and 45 from `filler_placement` |
+| utilisation | 69 % (cells and endcaps over the core, fill not counted) |
+| fill | 59 fill cells, four from the netlist and 55 from `filler_placement` |
 | pins | 10 signal pins, all on Metal4 at the bottom edge, where the pin placer put them (Metal3 on the sides and Metal4 on the top were offered too) |
 
 With three rows both nets have a rail shared by two rows: VEE at the bottom of row 0, VCC between rows 0 and 1, VEE between rows 1 and 2, VCC at the top of row 2. The endcaps of all three rows stand in one column at each end, so every shared rail meets two bias cells there.
 
-The core is 2 × 3.36 µm plus nine strap pitches of 13.44 µm wide. The right endcap is mirrored, so that width puts its Metal4 pins on the same strap pattern as the left one's. The floorplan snaps the core to whole rows from the die's origin, which is why the margin above and below is one row height (22.68 µm) and only 9.6 µm at the sides.
+The core is 2 × 3.36 µm plus thirteen strap pitches of 13.44 µm wide. Each endcap is 37.92 µm wide since the bias cell took its ΔVBE/R part, and thirteen pitches keep the row cells and endcaps under 70 % of the core. The right endcap is mirrored, so that width puts its Metal4 pins on the same strap pattern as the left one's. The floorplan snaps the core to whole rows from the die's origin, which is why the margin above and below is one row height (22.68 µm) and only 9.6 µm at the sides.
 
 ## Power grid
 
@@ -31,7 +31,7 @@ The core is 2 × 3.36 µm plus nine strap pitches of 13.44 µm wide. The right e
 
 The followpins are on Metal3 only. The cells already stitch their Metal1 rails to Metal3, and followpins on Metal1 too make pdngen drop its own Via1 and Via2 arrays along every rail within the via spacing of those stitches.
 
-The strap pitch comes from the current of both rows on a rail. The typical Liberty gives `cml_buf_1` 6247 µW at 3 V, which is 2.08 mA, and the rail check takes 1.2 times that, 2.50 mA, for the worst corner that the rail limit assumes. Two rows of buffers 13.44 µm wide facing each other put 2 × 2.50 mA / 13.44 µm = 0.372 mA/µm on a shared rail. Between two straps of one net a pitch p apart, the segment beside a strap carries half of that span, 0.372 × p / 2, and holding it to 2.6 mA gives p ≤ 13.98 µm. We take 13.44 µm, one buffer width, where the bias cell's Metal4 pins also fall. `glowswing.floorplan.strap_pitch_limit` does this sum from the Liberty, and a test holds the pitch to it.
+The strap pitch comes from the current of both rows on a rail. The typical Liberty gives `cml_buf_1` 6232 µW at 3 V, which is 2.08 mA, and the rail check takes 1.2 times that, 2.49 mA, for the worst corner that the rail limit assumes. Two rows of buffers 13.44 µm wide facing each other put 2 × 2.49 mA / 13.44 µm = 0.371 mA/µm on a shared rail. Between two straps of one net a pitch p apart, the segment beside a strap carries half of that span, 0.371 × p / 2, and holding it to 2.6 mA gives p ≤ 14.02 µm. We take 13.44 µm, one buffer width, where the bias cell's Metal4 pins also fall. `glowswing.floorplan.strap_pitch_limit` does this sum from the Liberty, and a test holds the pitch to it.
 
 Each `cml_bias_1` draws 3.3 mA at 1.2 times its typical current, and a shared rail meets two of them in the endcap column. The bias cell therefore brings VCC and VEE up to 2 µm Metal4 bars over its own devices, 3.36 µm and 10.08 µm from its edge, and the grid's straps lie exactly on them (see the bias note, section Metal4 pins). pdngen cuts a strap back to the last rail of its own net, which would leave the end rows' bias bars without a strap, so the straps run the die's full height.
 
@@ -41,19 +41,19 @@ VB is one net in the block. Inside a row it runs on each cell's Metal1 track by 
 
 ## Results
 
-From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml` (routed check) on the commit that adds this note, whose parent is 4119d9e.
+From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml -D run=-lead -j 3` (routed check) at commit 3d04dc8, the first block with the 37.92 µm endcap.
 
 | figure | value |
 |---|---|
-| core area | 8687 µm² (127.68 µm × 68.04 µm) |
-| placed cells | 11 buffers, 6 endcaps, 49 fill |
-| signal wirelength | 1041 µm (Metal2 156 µm, Metal3 332 µm, Metal4 552 µm), 78 vias |
+| core area | 12345 µm² (181.44 µm × 68.04 µm) |
+| placed cells | 11 buffers, 6 endcaps, 59 fill |
+| signal wirelength | 997 µm (Metal2 181 µm, Metal3 425 µm, Metal4 391 µm), 86 vias |
 | signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 294 devices match |
-| largest rail current (ladder model) | 3.18 mA, VCC rail shared by rows 0 and 1, beside the strap at x = 39.84 µm |
-| largest stitch current (ladder model) | 0.31 mA, one Via1 and one Via2 |
-| largest VEE difference, buffer to bias cell | 2.9 mV, out_1 against the lower left endcap |
+| largest rail current (ladder model) | 3.59 mA, VCC rail shared by rows 0 and 1, beside the strap at x = 53.28 µm |
+| largest stitch current (ladder model) | 0.27 mA, one Via1 and one Via2 |
+| largest VEE difference, buffer to bias cell | 1.3 mV, tree_0 against the lower right endcap |
 
-The rail current of one rail is over the 2.6 mA limit and stays open in `signoff/pending`. Two buffers face each other across the shared VCC rail at the same x (tree_3 in row 0, out_3 in row 1), and the VCC strap at x = 39.84 µm lands just left of their first load group. Five of each buffer's ten load strips then lie within 3.5 µm of that strap, and most of their current reaches it through the rail segment beside it. The pitch sum above holds for current spread evenly along the row, and a buffer's loads are not spread evenly. The other three rails read 2.54 mA (the shared VEE rail), 2.08 mA and 1.65 mA. The same clustering holds for the tail, whose four RE strips join VEE within 3.5 µm. `python -m benches.rail_pitch cml_buf_1 2.4989` at commit 846a780 solves the ladder for two facing rows of abutted buffers at every offset of the straps against the cells (0.48 µm steps):
+The rail current of one rail is over the 2.6 mA limit and stays open in `signoff/pending`. Two buffers face each other across the shared VCC rail (out_3 in row 0 from x = 56.16 µm, tree_3 in row 1 from x = 51.36 µm), and the VCC strap at x = 53.28 µm lands beside their load groups, so most of their current reaches it through the rail segment beside it. On the first block, with the 17.76 µm endcap, the same happened at x = 39.84 µm with 3.18 mA. The pitch sum above holds for current spread evenly along the row, and a buffer's loads are not spread evenly. The other three rails read 1.78 mA (VCC at the top), 1.76 mA (the shared VEE rail) and 1.28 mA. The same clustering holds for the tail, whose four RE strips join VEE within 3.5 µm. `python -m benches.rail_pitch cml_buf_1 2.4989` at commit 846a780 solves the ladder for two facing rows of abutted buffers at every offset of the straps against the cells (0.48 µm steps):
 
 | rail | pitch | worst segment | best segment | worst stitch |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) wit
 | `vee_drop_mv` | OpenROAD's VEE voltage at each buffer and bias cell | 10 mV |
 | `psm_segment_ma` | OpenROAD's own rail segment currents, for comparison only | none |
 
-OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the spec row is judged on our own model, and that miss stays listed in `signoff/pending`. The ladder model builds each rail from the placed DEF as Metal1 (1.0 µm, 0.135 Ω/□) and Metal3 (2.0 µm, 0.103 Ω/□) joined at every cell stitch (one Via1 and one Via2, 40 Ω), with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. For the buffers between the two straps of its worst place, the hand sum by the lever rule gives 2.69 mA and 1.81 mA into the two straps, and the ladder 3.18 mA and 1.32 mA. The totals agree, and the sides differ by up to a third because Metal1 reaches Metal3 only through 40 Ω stitches every 1.92 µm and so spreads its current over about 20 µm, past the straps. `tests/test_rails.py::test_ladder_against_hand_sum` holds the worst side to 30 %, which a factor of two fails. The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 2.75 mV for the same pair against its 2.88 mV (`test_vee_drop_against_hand_calculation`).
+OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the spec row is judged on our own model, and that miss stays listed in `signoff/pending`. The ladder model builds each rail from the placed DEF as Metal1 (1.0 µm, 0.135 Ω/□) and Metal3 (2.0 µm, 0.103 Ω/□) joined at every cell stitch (one Via1 and one Via2, 40 Ω), with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. On the first block, for the buffers between the two straps of its worst place, the hand sum by the lever rule gave 2.69 mA and 1.81 mA into the two straps, and the ladder 3.18 mA and 1.32 mA. The totals agreed, and the sides differed by up to a third because Metal1 reaches Metal3 only through 40 Ω stitches every 1.92 µm and so spreads its current over about 20 µm, past the straps. `tests/test_rails.py::test_ladder_against_hand_sum` holds the worst side to 30 %, which a factor of two fails. On the block with the 37.92 µm endcap the totals still agree (4.49 mA) but the ladder sends 3.59 mA to the left strap and the hand sum 2.10 mA, and the hand sum puts more on the right. We have not found why, so that test is a listed miss and the row plan:block:rail_hand_sum stays in `signoff/pending`. The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
 
 ## What OpenROAD needed beyond a CMOS row
 

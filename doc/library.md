@@ -22,7 +22,7 @@ Connections to VEE cross the VB track on Metal2 and land on the VEE Metal1 throu
 | cell | function | ports | HBTs | size (µm) |
 |---|---|---|---|---|
 | `cml_buf_1` | Y = A | A, A_N, Y, Y_N, VB, VCC, VEE | 4 | 13.44 × 22.68 |
-| `cml_bias_1` | VB for its row | VB, VCC, VEE | 4 | 17.76 × 22.68 |
+| `cml_bias_1` | VB for its row | VB, VCC, VEE | 5 | 37.92 × 22.68 |
 | `cml_fill_1`, `_2`, `_4`, `_8` | rails only | VB, VCC, VEE | 0 | 0.48 to 3.84 × 22.68 |
 | `cml_primitives` | gallery of the primitives, not a row cell | 41 terminals | 15 | 248.14 × 17.54 |
 
@@ -34,7 +34,7 @@ The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB �
 
 ### cml_bias_1
 
-The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VBE/R reference, and a follower drives the VB rail. It also brings VCC and VEE up to Metal4 bars and VB out on a Metal3 and Metal4 pin, where a block's grid and VB strap land (the cml_clkdiv block note tells how).
+The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VBE/R reference with a ΔVBE/R part that holds the tail current when hot, and a follower drives the VB rail. It also brings VCC and VEE up to Metal4 bars and VB out on a Metal3 and Metal4 pin, where a block's grid and VB strap land (the cml_clkdiv block note tells how).
 
 ## Resistors
 
@@ -54,17 +54,17 @@ Every resistor is rppd, built from parallel strips of at least one square. Each 
 
 ## Measured
 
-These figures come from `signoff run signoff/cml.toml` in `.ci/run` at commit c131afa, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
+These figures come from `signoff run signoff/cml.toml -D run=-lead -j 3` at commit 3d04dc8, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
 
 | figure | bound | measured | worst at |
 |---|---|---|---|
-| buf swing_mv | 250 to 380 | 267.9 to 335.4 | slow, 2.85 V, 125 °C |
-| buf tail_ma | 1.6 to 2.4 | 1.696 to 2.236 | slow, 2.85 V, 125 °C |
+| buf swing_mv | 250 to 380 | 288.8 to 324.7 | slow, 2.85 V, 125 °C |
+| buf tail_ma | 1.6 to 2.4 | 1.818 to 2.197 | typical, 3.15 V, 125 °C |
 | buf delay_ps | 8 at most, 4.5 aimed at typical | 2.56 typical, 3.41 slow | slow |
-| bias tail_ma | 1.6 to 2.4 | 1.700 to 2.259 | slow, 2.85 V, 125 °C |
+| bias tail_ma | 1.6 to 2.4 | 1.830 to 2.197 | typical, 3.15 V, 125 °C |
 | bias startup_ok | 1 | 1 at all eight points | |
 | primitives worst_error_pct | 2 at most | 0.62 | RE of the rsil tail TS |
-| stress vce_max_v | 1.6 at most, 1.4 aimed | 1.372 | XQ2 of `cml_bias_1`, typical, 125 °C, 3.15 V |
-| stress vbc_max_v | 0.4 at most | 0.357 | slow, −40 °C, 2.85 V |
+| stress vce_max_v | 1.6 at most, 1.4 aimed | 1.339 | XQ2 of `cml_bias_1`, typical, 125 °C, 3.15 V |
+| stress vbc_max_v | 0.4 at most | 0.329 | typical, 125 °C, 3.15 V |
 
-The tail current has its least margin at the slow corner when hot, where VBE/RS falls and the resistors sit at wcs.
+The bias cell's ΔVBE/R part holds the tail current when hot, so its lowest points at the slow corner are about the same cold and hot, and its highest is at 3.15 V and 125 °C on the typical corner.
