@@ -682,7 +682,7 @@ def test_block_rail_rows(block_figures, figure):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="two facing buffers put 3.18 mA into the shared VCC rail beside a strap; listed in "
+                   reason="two facing buffers put 3.59 mA into the shared VCC rail beside a strap; listed in "
                           "signoff/pending as cml:spec:rail_segment")
 def test_block_rail_segment_row(block_figures):
     print(f"rail_segment_ma = {block_figures['rail_segment_ma']:.4f}")
