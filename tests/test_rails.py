@@ -438,9 +438,9 @@ def bay_name(rail, left: int, right: int) -> str:
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="with the 37.92 um endcap the busiest bay lies right of the endcap column, and the ladder "
-                          "sends 3.59 of its 4.49 mA to the left strap where the hand sum sends 2.10; the cause "
-                          "is not found yet (plan:block:rail_hand_sum)")
+                   reason="the ladder's currents beside the straps carry the neighbouring bays' Metal1 current "
+                          "that passes under the straps, which the hand sum of this bay's loads leaves out; on the "
+                          "block with the 37.92 um endcap that is 3.59 against 2.10 mA (plan:block:rail_hand_sum)")
 def test_ladder_against_hand_sum():
     design, instances, views = read_block(built_block())
     rail, left, right, along = busiest_bay(design, instances, views)
@@ -474,6 +474,28 @@ def test_ladder_against_hand_sum():
     assert sum(ladder) == pytest.approx(sum(by_hand), rel=0.02), name
     assert ladder.index(max(ladder)) == by_hand.index(max(by_hand)), name
     assert max(ladder) == pytest.approx(max(by_hand), rel=0.30), name
+
+
+def test_ladder_against_hand_sum_on_the_same_loads():
+    design, instances, views = read_block(built_block())
+    rail, left, right, _ = busiest_bay(design, instances, views)
+
+    # only this bay's own sources, so no current of a neighbouring bay passes under the straps
+    inside = [source for source in rail.sources if left <= source.x <= right]
+    _, along = rails.solve_rail(rail.metal1, rail.metal3, rail.stitches, inside, rail.sinks)
+    ladder = (-next(current for low, _, current in along if low == left),
+              next(current for _, high, current in along if high == right))
+    by_hand = lever_rule([(source.current_ma, source.x) for source in inside], left, right)
+    print(bay_name(rail, left, right))
+    for side, hand, model in zip(("left", "right"), by_hand, ladder):
+        print(f"{side} strap: hand_ma = {hand:.3f} ladder_ma = {model:.3f}")
+
+    # Metal1 still reaches Metal3 only through the stitches, so each side may move by a few percent
+    name = bay_name(rail, left, right)
+    assert sum(ladder) == pytest.approx(sum(by_hand), rel=0.01), name
+    assert ladder.index(max(ladder)) == by_hand.index(max(by_hand)), name
+    for hand, model in zip(by_hand, ladder):
+        assert model == pytest.approx(hand, rel=0.10), name
 
 
 def node_x(path: Path, net: str) -> dict[str, int]:
