@@ -75,7 +75,7 @@ OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) wit
 | `vee_drop_mv` | OpenROAD's VEE voltage at each buffer and bias cell | 10 mV |
 | `psm_segment_ma` | OpenROAD's own rail segment currents, for comparison only | none |
 
-OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the spec row is judged on our own model, and that miss stays listed in `signoff/pending`. The ladder model builds each rail from the placed DEF as Metal1 (1.0 µm, 0.135 Ω/□) and Metal3 (2.0 µm, 0.103 Ω/□) joined at every cell stitch (one Via1 and one Via2, 40 Ω), with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. On the first block, for the buffers between the two straps of its worst place, the hand sum by the lever rule gave 2.69 mA and 1.81 mA into the two straps, and the ladder 3.18 mA and 1.32 mA. The totals agreed, and the sides differed by up to a third because Metal1 reaches Metal3 only through 40 Ω stitches every 1.92 µm and so spreads its current over about 20 µm, past the straps. `tests/test_rails.py::test_ladder_against_hand_sum` holds the worst side to 30 %, which a factor of two fails. On the block with the 37.92 µm endcap the ladder sends 3.59 mA to the left strap and the hand sum 2.10 mA. The two totals agree only because both count the current that crosses the bay's ends, and the ladder's figures beside the straps also carry the neighbouring bays' Metal1 current, which passes under the straps on its way to a stitch. Solved on the bay's own loads alone, the ladder gives 2.20 mA and 2.29 mA against the hand sum's 2.10 mA and 2.38 mA (`test_ladder_against_hand_sum_on_the_same_loads`, within 10 % a side). The first test stays in as a listed miss, with the row plan:block:rail_hand_sum in `signoff/pending`. The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
+OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the spec row is judged on our own model, and that miss stays listed in `signoff/pending`. The ladder model builds each rail from the placed DEF as Metal1 (1.0 µm, 0.135 Ω/□) and Metal3 (2.0 µm, 0.103 Ω/□) joined at every cell stitch (one Via1 and one Via2, 40 Ω), with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. On the first block, for the buffers between the two straps of its worst place, the hand sum by the lever rule gave 2.69 mA and 1.81 mA into the two straps, and the ladder 3.18 mA and 1.32 mA. The totals agreed, and the sides differed by up to a third because Metal1 reaches Metal3 only through 40 Ω stitches every 1.92 µm and so spreads its current over about 20 µm, past the straps. `tests/test_rails.py::test_ladder_against_hand_sum` holds the worst side to 30 %, which a factor of two fails. On the block with the 37.92 µm endcap the ladder sends 3.59 mA to the left strap and the hand sum 2.10 mA. The totals agree whatever the model, because the two figures beside the straps must add up to the loads between them. The ladder's figures also carry the neighbouring bays' Metal1 current, which passes under the straps on its way to a stitch and back. Solved on the bay's own loads alone, the ladder gives 2.20 mA and 2.29 mA against the hand sum's 2.10 mA and 2.38 mA (`test_ladder_against_hand_sum_on_the_same_loads`, within 10 % a side). The first test stays in as a listed miss, with the row plan:block:rail_hand_sum in `signoff/pending`. The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
 
 ## What OpenROAD needed beyond a CMOS row
 
