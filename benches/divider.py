@@ -36,6 +36,9 @@ VCE_MAX_V = 1.6
 VBC_MAX_V = 0.4
 STATIC_HOLD_S = 300e-12
 
+# clock held high or low, and the divider's output Q held low or high
+STATIC_STATES = (("h", 0), ("h", 1), ("l", 0), ("l", 1))
+
 TOPOLOGIES = ("series", "degenerated")
 
 
@@ -106,7 +109,7 @@ def latch_lines(prefix: str, d: str, d_n: str, ck: str, ck_n: str, q: str, q_n: 
     lines += strips(f"{p}RLN", "VCC", q_n, values["rl_ohm"], tail_ma)
     lines += strips(f"{p}RLP", "VCC", q, values["rl_ohm"], tail_ma)
     lines += [
-        f"* latch {p}: data pair on CK, hold pair on CK_N",
+        f"* latch {p}: data pair on {ck}, hold pair on {ck_n}",
         f"X{p}Q1 {q_n} {d} {p}ED VEE npn13G2 Nx={point.nx}",
         f"X{p}Q2 {q} {d_n} {p}ED VEE npn13G2 Nx={point.nx}",
     ]
@@ -288,17 +291,18 @@ def static_deck(point: Point, corner: str, vdd: float, celsius: float) -> str:
         "xinh a_hi a_lo ckh ckh_n vb vcc 0 cml_buf_1",
         "xinl a_lo a_hi ckl ckl_n vb vcc 0 cml_buf_1",
     ]
-    nodesets = []
-    for index, (clock, state) in enumerate((("h", 0), ("h", 1), ("l", 0), ("l", 1))):
+    # A loop held only by .nodeset settles at its balanced point at the operating point, so
+    # each state is set by .ic on both latches, as the clock level leaves them, and read at the
+    # end of a short transient with the clock still.
+    levels = {1: (f"{vdd:g}", f"{vdd - LEVEL_SWING_V:g}"), 0: (f"{vdd - LEVEL_SWING_V:g}", f"{vdd:g}")}
+    states = []
+    for index, (clock, state) in enumerate(STATIC_STATES):
         lines.append(f"xdiv{index} ck{clock} ck{clock}_n q{index} q{index}_n vb vcc 0 div2")
         lines.append(f"xload{index} q{index} q{index}_n z{index} z{index}_n vb vcc 0 cml_buf_1")
-        high, low = (f"{vdd:g}", f"{vdd - LEVEL_SWING_V:g}")
-        mq, mq_n = (low, high) if state == 0 else (high, low)
-        nodesets.append(f"v(xdiv{index}.mq)={mq} v(xdiv{index}.mq_n)={mq_n}")
-
-    # A loop held only by .nodeset settles at its balanced point at the operating point, so
-    # each state is set by .ic and read at the end of a short transient with the clock still.
-    lines.append(".ic " + " ".join(nodesets))
+        master = state if clock == "h" else 1 - state
+        states.append(f"v(q{index})={levels[state][0]} v(q{index}_n)={levels[state][1]} "
+                      f"v(xdiv{index}.mq)={levels[master][0]} v(xdiv{index}.mq_n)={levels[master][1]}")
+    lines.append(".ic " + " ".join(states))
     hbts = bias_startup.hbt_terminals(divider_subckt(point), "div2")
     lines += [".options chgtol=1e-16", ".control", "set num_threads=1", f"tran 1p {STATIC_HOLD_S:g}",
               "let last = length(time) - 1"]
@@ -310,7 +314,8 @@ def static_deck(point: Point, corner: str, vdd: float, celsius: float) -> str:
         for node in ("q", "mq"):
             net = f"q{index}" if node == "q" else f"xdiv{index}.mq"
             lines.append(f"let swing_{node}{index}_mv = abs(v({net})[last] - v({net}_n)[last]) * 1e3")
-            lines.append(f"print swing_{node}{index}_mv")
+            lines.append(f"let state_{node}{index}_v = v({net})[last] - v({net}_n)[last]")
+            lines.append(f"print swing_{node}{index}_mv state_{node}{index}_v")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -321,11 +326,24 @@ def static_check(point: Point, folder: Path) -> dict[str, tuple[str, float]]:
     for corner, vdd, celsius in STATIC_POINTS:
         tag = f"{corner}_{vdd:.2f}V_{celsius}C".replace(".", "p").replace("-", "m")
         text = bias_startup.simulate(static_deck(point, corner, vdd, celsius), Path(folder) / f"static_{tag}")
-        readings[tag] = (vdd, ngspice.figures(text, SWING_FIGURES))
+        found = ngspice.figures(text, SWING_FIGURES + STATE_FIGURES)
+        check_states(found, tag)
+        readings[tag] = (vdd, found)
     return summarise(readings)
 
 
+def check_states(found: dict[str, float], tag: str) -> None:
+    """Raise unless every copy ends in the state its .ic set: Q as the state, MQ as the clock leaves it."""
+    for index, (clock, state) in enumerate(STATIC_STATES):
+        master = state if clock == "h" else 1 - state
+        for node, wanted in (("q", state), ("mq", master)):
+            if (found[f"state_{node}{index}_v"] > 0) != bool(wanted):
+                raise ValueError(f"{tag}: copy {index} lost its state at {node.upper()} "
+                                 f"({found[f'state_{node}{index}_v']:+.3f} V)")
+
+
 SWING_FIGURES = [f"swing_{node}{index}_mv" for node in ("q", "mq") for index in range(4)]
+STATE_FIGURES = [f"state_{node}{index}_v" for node in ("q", "mq") for index in range(4)]
 
 
 def summarise(readings: dict[str, tuple[float, dict[str, float]]]) -> dict[str, tuple[str, float]]:

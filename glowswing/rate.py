@@ -17,6 +17,9 @@ SPREAD_MAX = 0.1
 # measured input period against the one the bench asked for
 PERIOD_TOLERANCE = 0.02
 
+# a run may end this share of an input period short of the window's end, for rounding
+END_TOLERANCE = 1e-3
+
 
 class WaveError(ValueError):
     pass
@@ -127,11 +130,27 @@ def input_clock(time: np.ndarray, clock: np.ndarray, frequency_hz: float) -> Clo
     edges = at[rising & (at > SETTLE_S)]
     if len(edges) < 2:
         raise WaveError(f"the input clock rises {len(edges)} times after {SETTLE_S * 1e12:.0f} ps")
-    period = float(np.median(np.diff(edges)))
+    periods = np.diff(edges)
+    period = float(np.median(periods))
     if abs(period * frequency_hz - 1) > PERIOD_TOLERANCE:
         raise WaveError(f"the input period is {period * 1e12:.3f} ps, not {1e12 / frequency_hz:.3f} ps "
                         f"within {PERIOD_TOLERANCE:.0%}")
+
+    # a lost or extra clock crossing is the bench's fault, not the divider's
+    stray = np.nonzero(np.abs(periods * frequency_hz - 1) > PERIOD_TOLERANCE)[0]
+    if len(stray):
+        first = stray[0]
+        raise WaveError(f"input period {first} after the settle time is {periods[first] * 1e12:.3f} ps, not "
+                        f"{1e12 / frequency_hz:.3f} ps within {PERIOD_TOLERANCE:.0%}")
     return Clock(edges, period)
+
+
+def circular_mean(phase: np.ndarray) -> float:
+    """Mean of phases in [0, 1) on the circle, nan for none."""
+    if not len(phase):
+        return math.nan
+    angle = 2 * np.pi * phase
+    return math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) % 1.0
 
 
 def wrap(deviation: np.ndarray) -> np.ndarray:
@@ -181,20 +200,17 @@ def judge(waves: dict[str, np.ndarray], frequency_hz: float) -> Verdict:
     at, rising = at[keep], rising[keep]
     position = clock.periods(at)
     phase = np.mod(position, 1.0)
-    if len(at):
-        angle = 2 * np.pi * phase
-        mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) % 1.0
-    else:
-        mean = math.nan
 
-    # window, half a period away from the edges
-    if math.isnan(mean):
+    # window, half a period away from the edges; the edges after the settle time place it
+    # and only the window's own edges are judged
+    placing = circular_mean(phase)
+    if math.isnan(placing):
         start = 0.0
     else:
         settle = float(clock.periods(SETTLE_S))
-        start = settle + (mean + 0.5 - settle) % 1.0
+        start = settle + (placing + 0.5 - settle) % 1.0
     bounds = clock.time(start + 2 * np.arange(OUTPUT_PERIODS + 1))
-    if bounds[-1] > time[-1]:
+    if bounds[-1] > time[-1] + END_TOLERANCE * clock.period:
         raise WaveError(f"the run ends at {time[-1] * 1e12:.1f} ps, before the window ends at "
                         f"{bounds[-1] * 1e12:.1f} ps")
 
@@ -206,17 +222,19 @@ def judge(waves: dict[str, np.ndarray], frequency_hz: float) -> Verdict:
     bad = np.nonzero((ups != 1) | (downs != 1))[0]
     count_ok = len(bad) == 0
 
-    # least single-ended swing over the pairs
+    # least swing over the pairs: each output's span, and half the differential span, so that
+    # common-mode ripple at the clock rate never counts as swing
     spans = []
     for low, high in zip(bounds[:-1], bounds[1:]):
         between = (time > low) & (time < high)
-        for value in (out_p, out_n):
+        for value, scale in ((out_p, 1.0), (out_n, 1.0), (out_p - out_n, 0.5)):
             samples = np.concatenate((np.interp([low, high], time, value), value[between]))
-            spans.append(samples.max() - samples.min())
+            spans.append(scale * (samples.max() - samples.min()))
     swing_mv = float(min(spans)) * 1e3
     swing_ok = swing_mv >= SWING_MIN_MV
 
-    # phase spread on the circle
+    # phase spread on the circle, about the window's own mean
+    mean = circular_mean(phase[inside])
     deviation = wrap(phase[inside] - mean)
     spread = float(np.max(np.abs(deviation))) if len(deviation) else math.nan
     phase_ok = spread <= SPREAD_MAX
@@ -288,6 +306,8 @@ def search(passes: Callable[[float], bool], start_ghz: float = 40.0, step_ghz: f
     # bisection
     while high - low > resolution_ghz:
         middle = (low + high) / 2
+        if not low < middle < high:
+            break
         if run(middle):
             low = middle
         else:

@@ -216,3 +216,32 @@ def test_static_figures_against_hand_values(tmp_path):
     assert "xmq7" in found["vce_max_v"][0] or "xsq7" in found["vce_max_v"][0]
     assert found["vbc_max_v"][1] == pytest.approx(found["swing_max_mv"][1] / 1e3, abs=0.01)
     assert found["swing_min_mv"][1] < 350.0 < found["swing_max_mv"][1]
+
+
+def states(**changes) -> dict[str, float]:
+    # the states that the static deck's .ic sets: Q per copy, MQ as the clock level leaves it
+    found = {"state_q0_v": -0.3, "state_q1_v": 0.3, "state_q2_v": -0.3, "state_q3_v": 0.3,
+             "state_mq0_v": -0.3, "state_mq1_v": 0.3, "state_mq2_v": 0.3, "state_mq3_v": -0.3}
+    return {**found, **changes}
+
+
+@pytest.mark.parametrize("changes, lost", [
+    ({}, None),
+    ({"state_q1_v": 0.001}, None),
+    ({"state_q1_v": -0.001}, "copy 1 lost its state at Q"),
+    ({"state_mq2_v": -0.001}, "copy 2 lost its state at MQ"),
+    ({"state_q0_v": 0.001}, "copy 0 lost its state at Q"),
+])
+def test_lost_static_state_raises(changes, lost):
+    if lost is None:
+        divider.check_states(states(**changes), "typ")
+    else:
+        with pytest.raises(ValueError, match=lost):
+            divider.check_states(states(**changes), "typ")
+
+
+def test_static_state_missing_raises():
+    found = states()
+    del found["state_mq3_v"]
+    with pytest.raises(KeyError):
+        divider.check_states(found, "typ")
