@@ -302,6 +302,8 @@ def static_deck(point: Point, corner: str, vdd: float, celsius: float) -> str:
         master = state if clock == "h" else 1 - state
         states.append(f"v(q{index})={levels[state][0]} v(q{index}_n)={levels[state][1]} "
                       f"v(xdiv{index}.mq)={levels[master][0]} v(xdiv{index}.mq_n)={levels[master][1]}")
+        if point.output_ma:
+            states.append(f"v(xdiv{index}.sq)={levels[state][0]} v(xdiv{index}.sq_n)={levels[state][1]}")
     lines.append(".ic " + " ".join(states))
     hbts = bias_startup.hbt_terminals(divider_subckt(point), "div2")
     lines += [".options chgtol=1e-16", ".control", "set num_threads=1", f"tran 1p {STATIC_HOLD_S:g}",
