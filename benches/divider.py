@@ -55,6 +55,7 @@ class Point:
     hold_re_ohm: float = 0.0
     slave_tail_ma: float = 0.0
     output_ma: float = 0.0
+    output_swing_mv: float = 0.0
 
     @property
     def slave_ma(self) -> float:
@@ -70,6 +71,8 @@ class Point:
             tag += f"_slave{self.slave_tail_ma:g}ma"
         if self.output_ma:
             tag += f"_out{self.output_ma:g}ma"
+        if self.output_swing_mv:
+            tag += f"_{self.output_swing_mv:g}mv"
         return tag.replace(".", "p")
 
 
@@ -82,6 +85,8 @@ def check(point: Point) -> None:
         raise ValueError("a degenerated hold pair needs hold_re_ohm > 0")
     if point.topology == "series" and point.hold_re_ohm:
         raise ValueError("the series latch has no hold degeneration")
+    if point.output_swing_mv and not point.output_ma:
+        raise ValueError("an output swing needs an output stage")
     if not point.follower_ma > 0 or point.wiring_ff < 0:
         raise ValueError(f"follower current and wiring must be positive: {point}")
 
@@ -137,7 +142,7 @@ def latch_lines(prefix: str, d: str, d_n: str, ck: str, ck_n: str, q: str, q_n: 
 
 def output_lines(a: str, a_n: str, y: str, y_n: str, point: Point) -> list[str]:
     """An output stage drawn as cml_buf_1 is, pair on a level-shift diode and a degenerated tail."""
-    values = buf.buffer_values(1, point.output_ma, point.swing_mv)
+    values = buf.buffer_values(1, point.output_ma, point.output_swing_mv or point.swing_mv)
     lines = ["* output stage"]
     lines += strips("ORLN", "VCC", y_n, values["rl_ohm"], point.output_ma)
     lines += strips("ORLP", "VCC", y, values["rl_ohm"], point.output_ma)

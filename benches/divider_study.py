@@ -68,6 +68,12 @@ def sweep() -> list[tuple[str, Point]]:
     add("power", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0}))
     add("power", Point(**{**asdict(BASE), "tail_ma": 2.25, "follower_ma": 0.75, "output_ma": 1.0}))
     add("power", Point(**{**asdict(BASE), "output_ma": 1.0}))
+    for output_swing in (300.0, 320.0):
+        add("output", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0, "output_swing_mv": output_swing}))
+    add("output", Point(**{**asdict(BASE), "tail_ma": 2.25, "follower_ma": 0.75, "output_ma": 1.0,
+                           "output_swing_mv": 320.0}))
+    add("output", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0, "output_swing_mv": 320.0,
+                           "wiring_ff": 1.0}))
     return points
 
 
@@ -139,7 +145,7 @@ def misses(row: dict) -> list[str]:
 
 def table(rows: list[dict]) -> str:
     lines = [
-        "| axis | latch | tail (mA) | Nx | swing (mV) | follower (mA) | output (mA) | wiring (fF) | bias "
+        "| axis | latch | tail (mA) | Nx | swing (mV) | follower (mA) | output stage (mA) | wiring (fF) | bias "
         "| fmax tt (GHz) | fmax ss (GHz) | power tt (mW) | VCE max (V) | VBC max (V) | static swing (mV) | misses |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
@@ -148,7 +154,9 @@ def table(rows: list[dict]) -> str:
         latch = point.topology if point.topology == "series" else f"{point.topology} {point.hold_re_ohm:g} ohm"
         power = "none" if row["power_mw"] is None else f"{row['power_mw']:.1f}"
         tail = f"{point.tail_ma:g}" if not point.slave_tail_ma else f"{point.tail_ma:g} and {point.slave_tail_ma:g}"
-        output = f"{point.output_ma:g}" if point.output_ma else "none"
+        output = "none"
+        if point.output_ma:
+            output = f"{point.output_ma:g} at {point.output_swing_mv or point.swing_mv:g} mV"
         lines.append(
             f"| {row['axis']} | {latch} | {tail} | {point.nx} | {point.swing_mv:g} | {point.follower_ma:g} "
             f"| {output} | {point.wiring_ff:g} | {point.bias} | {row['fmax_typ_ghz']:g} | {row['fmax_slow_ghz']:g} | {power} "

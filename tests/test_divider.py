@@ -57,6 +57,7 @@ def test_degenerated_hold_pair():
     (Point(follower_ma=0.0), "positive"),
     (Point(swing_mv=381.0), "swing_mv"),
     (Point(tail_ma=3.0), "limit"),
+    (Point(output_swing_mv=320.0), "output stage"),
 ])
 def test_bad_point_raises(point, message):
     with pytest.raises(ValueError, match=message):
@@ -126,7 +127,7 @@ def test_incomplete_results_raise():
 def test_sweep_covers_the_axes():
     points = divider_study.sweep()
     axes = {axis for axis, _ in points}
-    assert axes == {"probe", "bias", "tail", "swing", "follower", "wiring", "topology", "power"}
+    assert axes == {"probe", "bias", "tail", "swing", "follower", "wiring", "topology", "power", "output"}
     assert len({point for _, point in points}) == len(points)
     assert {point.bias for _, point in points} == {"vbe", "hot"}
 
