@@ -22,6 +22,10 @@ SWING_MAX_MV = 380.0
 
 BASE = Point(topology="series", tail_ma=2.5, nx=1, swing_mv=350.0, follower_ma=1.0, wiring_ff=3.0, bias="hot")
 
+# the chosen point: the fastest at the slow corner that keeps 22 mW and the headroom and swing rows
+PICK = Point(topology="series", tail_ma=2.25, nx=1, swing_mv=350.0, follower_ma=0.75, wiring_ff=3.0, bias="hot",
+             output_ma=1.0, output_swing_mv=320.0)
+
 
 def sweep() -> list[tuple[str, Point]]:
     """Every point of the study with the axis it belongs to, first mention kept."""
@@ -70,8 +74,7 @@ def sweep() -> list[tuple[str, Point]]:
     add("power", Point(**{**asdict(BASE), "output_ma": 1.0}))
     for output_swing in (300.0, 320.0):
         add("output", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0, "output_swing_mv": output_swing}))
-    add("output", Point(**{**asdict(BASE), "tail_ma": 2.25, "follower_ma": 0.75, "output_ma": 1.0,
-                           "output_swing_mv": 320.0}))
+    add("output", PICK)
     add("output", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0, "output_swing_mv": 320.0,
                            "wiring_ff": 1.0}))
     return points
@@ -166,16 +169,24 @@ def table(rows: list[dict]) -> str:
 
 
 def limits(results: list[dict]) -> str:
-    """The chosen point's slow-corner fmax with one part of the bench or corner moved."""
-    found = {json.dumps(result["diagnostics"], sort_keys=True): result["fmax_ghz"]
-             for result in results if result["kind"] == "diagnostic"}
-    base = [result for result in results
-            if result["kind"] == "fmax" and result["point"] == asdict(BASE) and result["corner"] == "slow"]
-    if len(base) != 1 or len(found) != len(DIAGNOSTICS):
+    """The slow-corner fmax of the plain latch and of the chosen point with one part of the bench or corner moved."""
+    columns = (("plain latch, 2.5 mA", BASE), ("chosen point", PICK))
+    found = {}
+    for result in results:
+        if result["kind"] == "diagnostic":
+            found[(json.dumps(result["point"], sort_keys=True), json.dumps(result["diagnostics"], sort_keys=True))] = \
+                result["fmax_ghz"]
+        elif result["kind"] == "fmax" and result["corner"] == "slow":
+            found[(json.dumps(result["point"], sort_keys=True), "{}")] = result["fmax_ghz"]
+    rows = [("as the rate rule runs it", {})] + DIAGNOSTICS
+    keys = [[(json.dumps(asdict(point), sort_keys=True), json.dumps(diagnostics, sort_keys=True))
+             for _, point in columns] for _, diagnostics in rows]
+    if any(key not in found for row in keys for key in row):
         raise ValueError("the diagnostic searches are incomplete")
-    lines = ["| slow corner, chosen point | fmax (GHz) |", "|---|---|", f"| as the rate rule runs it | {base[0]['fmax_ghz']:g} |"]
-    for label, diagnostics in DIAGNOSTICS:
-        lines.append(f"| {label} | {found[json.dumps(diagnostics, sort_keys=True)]:g} |")
+    lines = ["| slow corner | " + " | ".join(f"{label} (GHz)" for label, _ in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for (label, _), row in zip(rows, keys):
+        lines.append(f"| {label} | " + " | ".join(f"{found[key]:g}" for key in row) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -190,7 +201,8 @@ def main(argv: list[str] | None = None) -> int:
     tasks = [("static", point, "", str(args.folder), {}) for _, point in points]
     tasks += [("fmax", point, corner, str(args.folder), {}) for _, point in points for corner in divider.CORNERS]
     if not args.axis:
-        tasks += [("diagnostic", BASE, "slow", str(args.folder), diagnostics) for _, diagnostics in DIAGNOSTICS]
+        tasks += [("diagnostic", point, "slow", str(args.folder), diagnostics)
+                  for point in (BASE, PICK) for _, diagnostics in DIAGNOSTICS]
     # spawn, because a forked pool can hang on the threads that gdsfactory's imports start
     with multiprocessing.get_context("spawn").Pool(args.jobs) as pool:
         results = list(pool.imap_unordered(job, tasks))

@@ -196,7 +196,8 @@ def test_unknown_corner_part_raises():
 
 
 def test_incomplete_diagnostics_raise():
-    results = [{"kind": "fmax", "point": divider_study.asdict(divider_study.BASE), "corner": "slow", "fmax_ghz": 70.0}]
+    results = [{"kind": "fmax", "point": divider_study.asdict(point), "corner": "slow", "fmax_ghz": 70.0}
+               for point in (divider_study.BASE, divider_study.PICK)]
     with pytest.raises(ValueError, match="diagnostic"):
         divider_study.limits(results)
 
