@@ -159,4 +159,4 @@ These findings came from a reading of steps 2 to 4 of the plan, with a mock Open
      - The plan's latch at 2 mA with today's bias divides only to about 65 GHz at the slow corner.
      - serious
      - A schematic divider study picks tail current, swing, follower current, bias temperature behaviour, topology and a wiring budget before the latch is drawn.
-     - The divider study note, whose table is made by ``make study``. Today's bias takes the chosen latch from 67 GHz to 64 GHz at the slow corner, and ``cml_bias_1`` now carries a ΔVBE/R part that holds its current hot. No point reaches 80 GHz at the slow corner within 22 mW at schematic level (67 GHz for the chosen point, 70 GHz at best with 1 fF of wiring), so the miss stays open in ``signoff/pending`` as plan:study:div2_slow_fmax until the extracted divider's rate bench judges it in step 5.
+     - The divider study note, whose table is made by ``make study``. The VBE/R bias takes the plan's 2.5 mA latch from 61 GHz to 57 GHz at the slow corner, and ``cml_bias_1`` now carries a ΔVBE/R part that holds its current hot. No point reaches 80 GHz at the slow corner within 22 mW at schematic level. The chosen point, with 2.25 mA latches and an output stage that takes the load buffer off the slave, reaches 70 GHz there and 105.6 GHz at the typical corner, so the miss stays open in ``signoff/pending`` as plan:study:div2_slow_fmax until the extracted divider's rate bench judges it in step 5.
