@@ -437,6 +437,18 @@ def bay_name(rail, left: int, right: int) -> str:
             f"and {rails.um(right)} um")
 
 
+def strap_currents(along, left: int, right: int) -> tuple[float, float]:
+    """The ladder's current into the left and the right strap; it flows left as negative current."""
+    return (-next(current for low, _, current in along if low == left),
+            next(current for _, high, current in along if high == right))
+
+
+def report(rail, left: int, right: int, by_hand, ladder) -> None:
+    print(bay_name(rail, left, right))
+    for side, hand, model in zip(("left", "right"), by_hand, ladder):
+        print(f"{side} strap: hand_ma = {hand:.3f} ladder_ma = {model:.3f}")
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="the ladder's currents beside the straps carry the neighbouring bays' Metal1 current "
                           "that passes under the straps, which the hand sum of this bay's loads leaves out; on the "
@@ -459,12 +471,8 @@ def test_ladder_against_hand_sum():
                           component.x + (view.width - x if mirrored else x)))
     by_hand = lever_rule(loads, left, right)
 
-    # the ladder flows towards the left strap as negative current
-    ladder = (-next(current for low, _, current in along if low == left),
-              next(current for _, high, current in along if high == right))
-    print(bay_name(rail, left, right))
-    for side, hand, model in zip(("left", "right"), by_hand, ladder):
-        print(f"{side} strap: hand_ma = {hand:.3f} ladder_ma = {model:.3f}")
+    ladder = strap_currents(along, left, right)
+    report(rail, left, right, by_hand, ladder)
 
     # The lever rule takes Metal1 and Metal3 as one conductor, but Metal1 reaches Metal3 only
     # through 40 ohm stitches every 1.92 um and so spreads its current over about 20 um, past the
@@ -483,12 +491,9 @@ def test_ladder_against_hand_sum_on_the_same_loads():
     # only this bay's own sources, so no current of a neighbouring bay passes under the straps
     inside = [source for source in rail.sources if left <= source.x <= right]
     _, along = rails.solve_rail(rail.metal1, rail.metal3, rail.stitches, inside, rail.sinks)
-    ladder = (-next(current for low, _, current in along if low == left),
-              next(current for _, high, current in along if high == right))
+    ladder = strap_currents(along, left, right)
     by_hand = lever_rule([(source.current_ma, source.x) for source in inside], left, right)
-    print(bay_name(rail, left, right))
-    for side, hand, model in zip(("left", "right"), by_hand, ladder):
-        print(f"{side} strap: hand_ma = {hand:.3f} ladder_ma = {model:.3f}")
+    report(rail, left, right, by_hand, ladder)
 
     # Metal1 still reaches Metal3 only through the stitches, so each side may move by a few percent
     name = bay_name(rail, left, right)
