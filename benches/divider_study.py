@@ -16,7 +16,6 @@ from benches import divider  # noqa: E402
 from benches.divider import Point  # noqa: E402
 
 FMAX_MIN_GHZ = 80.0
-FMAX_GOAL_GHZ = 120.0
 SWING_MIN_MV = 250.0
 SWING_MAX_MV = 380.0
 
@@ -35,7 +34,7 @@ def sweep() -> list[tuple[str, Point]]:
         if all(point != known for _, known in points):
             points.append((axis, point))
 
-    # the plan's probe points on today's bias
+    # the plan's probe points on the VBE/R bias
     probe = Point(tail_ma=2.0, swing_mv=300.0, follower_ma=1.0, bias="vbe")
     for wiring in (5.0, 3.0, 2.0):
         add("probe", Point(**{**asdict(probe), "wiring_ff": wiring}))
@@ -80,7 +79,8 @@ def sweep() -> list[tuple[str, Point]]:
     return points
 
 
-# what holds the chosen point back at the slow corner: one part of the bench or corner moved at a time
+# what holds the plain latch and the chosen point back at the slow corner: one part of the bench or
+# corner moved at a time
 DIAGNOSTICS = [
     ("no load buffer", {"load": False}),
     ("ideal clock, no input buffer", {"ideal_clock": True}),
