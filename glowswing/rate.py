@@ -223,7 +223,7 @@ def judge(waves: dict[str, np.ndarray], frequency_hz: float) -> Verdict:
     count_ok = len(bad) == 0
 
     # least swing over the pairs: each output's span, and half the differential span, so that
-    # common-mode ripple at the clock rate never counts as swing
+    # a movement of the outputs' common level never counts as swing
     spans = []
     for low, high in zip(bounds[:-1], bounds[1:]):
         between = (time > low) & (time < high)
