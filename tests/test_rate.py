@@ -29,8 +29,12 @@ def moved(index: int, shift: float) -> list[float]:
     return edges
 
 
-def record(folder, edges, frequency_ghz=40.0, swing_mv=300.0, swing_n_mv=None, periods=44):
-    """A sine clock and a divider output that toggles at the given edges."""
+def columns(edges, frequency_ghz=40.0, periods=44, swing_mv=300.0, swing_n_mv=None, differential=1.0, common=None):
+    """A sine clock and a divider output that toggles at the given edges, in input periods from time zero.
+
+    differential scales the output's differential part, and common(time, period) adds the
+    same voltage to both outputs.
+    """
     period = 1 / (frequency_ghz * 1e9)
     time = np.arange(0, periods * period, STEP_S)
     clock = 0.15 * np.sin(2 * np.pi * time / period)
@@ -38,9 +42,15 @@ def record(folder, edges, frequency_ghz=40.0, swing_mv=300.0, swing_n_mv=None, p
     for edge in edges:
         level *= np.tanh((time - edge * period) / EDGE_S)
     swing_n_mv = swing_mv if swing_n_mv is None else swing_n_mv
+    shared = np.zeros_like(time) if common is None else common(time, period)
+    return {"time": time, "in_p": 2.4 + clock, "in_n": 2.4 - clock,
+            "out_p": 2.6 + shared + level * differential * swing_mv / 2e3,
+            "out_n": 2.6 + shared - level * differential * swing_n_mv / 2e3}
+
+
+def record(folder, edges, frequency_ghz=40.0, swing_mv=300.0, swing_n_mv=None, periods=44):
     path = folder / "waves.txt"
-    write(path, {"time": time, "in_p": 2.4 + clock, "in_n": 2.4 - clock,
-                 "out_p": 2.6 + level * swing_mv / 2e3, "out_n": 2.6 - level * swing_n_mv / 2e3})
+    write(path, columns(edges, frequency_ghz, periods, swing_mv, swing_n_mv))
     return path
 
 

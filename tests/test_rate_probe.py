@@ -7,33 +7,8 @@ import numpy as np
 import pytest
 
 from glowswing import rate
-
-STEP_S = 0.5e-12
-EDGE_S = 1e-12
-
-
-# synthetic runs
-
-def run(edges, frequency_ghz=40.0, periods=44, swing_mv=300.0, differential=1.0, common=None):
-    """Columns of a run whose output toggles at the given edges, in input periods from time zero.
-
-    differential scales the output's differential part, and common(time, period) adds the
-    same voltage to both outputs.
-    """
-    period = 1 / (frequency_ghz * 1e9)
-    time = np.arange(0, periods * period, STEP_S)
-    clock = 0.15 * np.sin(2 * np.pi * time / period)
-    level = np.ones_like(time)
-    for edge in edges:
-        level *= np.tanh((time - edge * period) / EDGE_S)
-    half = level * differential * swing_mv / 2e3
-    shared = np.zeros_like(time) if common is None else common(time, period)
-    return {"time": time, "in_p": 2.4 + clock, "in_n": 2.4 - clock,
-            "out_p": 2.6 + shared + half, "out_n": 2.6 + shared - half}
-
-
-def toggles(phase=0.3, periods=44):
-    return [k + phase for k in range(1, periods - 1)]
+from test_rate import columns as run
+from test_rate import toggles
 
 
 # wrong division and dead outputs
