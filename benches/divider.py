@@ -32,8 +32,8 @@ POWER_MAX_MW = 22.0
 
 # static junction points: VCE is limited at 3.15 V only, VBC at both supplies
 STATIC_POINTS = [(corner, vdd, celsius) for corner in ("typ", "slow") for vdd in (2.85, 3.15) for celsius in (-40, 125)]
-VCE_MAX_V = 1.6
-VBC_MAX_V = 0.4
+VCE_MAX_V = bias_startup.VCE_MAX_V
+VBC_MAX_V = bias_startup.VBC_MAX_V
 STATIC_HOLD_S = 300e-12
 
 # clock held high or low, and the divider's output Q held low or high

@@ -14,10 +14,9 @@ if str(ROOT) not in sys.path:
 
 from benches import divider  # noqa: E402
 from benches.divider import Point  # noqa: E402
+from glowswing.cells.buf import SWING_MAX_MV, SWING_MIN_MV  # noqa: E402
 
 FMAX_MIN_GHZ = 80.0
-SWING_MIN_MV = 250.0
-SWING_MAX_MV = 380.0
 
 BASE = Point(topology="series", tail_ma=2.5, nx=1, swing_mv=350.0, follower_ma=1.0, wiring_ff=3.0, bias="hot")
 
