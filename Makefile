@@ -15,7 +15,7 @@ CELLS   := cml_buf_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef extract lib verilog block views heads study test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog block views heads study rail_study test pytest signoff lock clean
 
 all: env gds lef lib verilog block
 
@@ -86,6 +86,12 @@ views: all
 # divider speed study at schematic level, about 15 minutes on eight cores; not part of the tests
 study: env
 	$(PY) benches/divider_study.py --folder build/study --jobs $(JOBS)
+
+# rail study over candidate rail builds, strap pitches and offsets, about two minutes on eight cores; not part of the tests
+rail_study: gds
+	mkdir -p build/study
+	$(PY) -m benches.rail_study --jobs $(JOBS) > build/study/rails.txt
+	cat build/study/rails.txt
 
 # tests and sign-off
 test: all heads pytest signoff

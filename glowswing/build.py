@@ -1,6 +1,7 @@
 """Write the GDS of named cells: python -m glowswing.build --gds DIR CELL..."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -35,6 +36,11 @@ def main(argv: list[str] | None = None) -> int:
         if component.name != name:
             raise RuntimeError(f"generator of {name} names its cell {component.name}")
         component.write_gds(arguments.gds / f"{name}.gds")
+
+        # the current of every rail join, for the rail check
+        if "rail_joins" in component.info:
+            record = {"cell": name, "joins": list(component.info["rail_joins"])}
+            (arguments.gds / f"{name}.joins.json").write_text(json.dumps(record, indent=1) + "\n")
     return 0
 
 

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -39,20 +38,6 @@ def worst_currents_ma(liberty: Path) -> dict[str, float]:
     """1.2 times every cell's typical current in mA; a cell with no leakage (a fill) draws nothing."""
     return {cell: tech.WORST_CURRENT_FACTOR * (power or 0.0) * 1e-3 / VCC_VOLTS
             for cell, power in leakage_uw(liberty).items()}
-
-
-def strap_pitch_limit(cell_ma: float, cell_width_um: float, rows: int = 2) -> float:
-    """Largest same-net strap pitch in um that keeps a rail segment within its limit.
-
-    A rail shared by `rows` rows of such cells takes a current per um of
-    rows * 1.2 * cell_ma / width, and the segment beside a strap carries half of
-    what lies between two straps.
-    """
-    for name, value in (("cell current", cell_ma), ("cell width", cell_width_um), ("rows", rows)):
-        if not isinstance(value, (int, float)) or math.isnan(value) or value <= 0:
-            raise ValueError(f"{name} {value!r} must be positive")
-    per_um = rows * tech.WORST_CURRENT_FACTOR * cell_ma / cell_width_um
-    return 2 * template.RAIL_SEGMENT_MAX_MA / per_um
 
 
 def cells_tcl(liberty: Path) -> str:

@@ -22,10 +22,6 @@ RAIL_METAL3_WIDTH = 2.0
 VEE_Y = 0.0
 VCC_Y = ROW_HEIGHT
 
-# A rail segment may carry 2.6 mA. Metal1 and Metal3 share it by conductance, and
-# at the process extremes Metal1 takes up to 38 %, which keeps it under 1 mA/um.
-RAIL_SEGMENT_MAX_MA = 2.6
-
 # Via1-Metal2-Via2 stitches on tracks 1, 5, 9 ... of every cell. A row shares
 # each rail with the flipped row beside it, so a cell draws its cuts and Metal2
 # only in its own half of a rail, RAIL_EDGE_CLEARANCE from the edge, where they
@@ -128,6 +124,16 @@ def _rail(component: gf.Component, name: str, y: float, width: float) -> None:
     )
 
 
+def record_join(component: gf.Component, net: str, x: tuple[float, float], current_ma: float | dict[str, float]) -> None:
+    """Note the nominal current that a join drawn over x = (left, right) carries into a supply rail, as
+    one figure or by static state, for the rail check. A substrate tie carries none."""
+    if net not in ("VCC", "VEE"):
+        raise ValueError(f"a rail join is on VCC or VEE, not {net}")
+    joins = list(component.info["rail_joins"]) if "rail_joins" in component.info else []
+    joins.append({"net": net, "x": [round(x[0], 6), round(x[1], 6)], "ma": current_ma})
+    component.info["rail_joins"] = joins
+
+
 def frame(component: gf.Component, sites: int) -> gf.Component:
     """Draw the row frame of a cell that is the given number of sites wide."""
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
@@ -153,6 +159,8 @@ def frame(component: gf.Component, sites: int) -> gf.Component:
 
     component.info["sites"] = sites
     component.info["width_um"] = width
+    if "rail_joins" not in component.info:
+        component.info["rail_joins"] = []
     return component
 
 

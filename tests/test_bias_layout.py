@@ -144,23 +144,23 @@ def test_wire_just_past_its_current_is_refused():
 
 def test_rail_drop_refuses_a_current_its_vias_cannot_carry():
     component = gf.Component()
-    bias.rail_drop(component, bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0)
+    bias.rail_drop(component, bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0, 0.0)
     carried = len(boxes(component, tech.VIA2)) * tech.EM_VIA_MA
-    bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried)
+    bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried, 0.0)
     with pytest.raises(ValueError, match="carry under"):
-        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried + 0.01)
+        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried + 0.01, 0.0)
 
 
 def test_rail_drop_stops_short_of_the_centre_line_on_both_rails():
-    low = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0)
-    high = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 19.0, template.VCC_Y, 0.0)
+    low = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0, 0.0)
+    high = bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 19.0, template.VCC_Y, 0.0, 0.0)
     assert low.y1 == pytest.approx(template.VEE_Y + template.RAIL_EDGE_CLEARANCE)
     assert high.y2 == pytest.approx(template.VCC_Y - template.RAIL_EDGE_CLEARANCE)
 
 
 def test_rail_drop_that_ends_among_its_vias_is_refused():
     with pytest.raises(ValueError, match="does not reach past its vias"):
-        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 0.5, template.VEE_Y, 0.0)
+        bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 0.5, template.VEE_Y, 0.0, 0.0)
 
 
 # the drawn cell

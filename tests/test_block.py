@@ -51,26 +51,12 @@ def straps(block: dict, net: str, layer: str = "Metal4") -> list[tuple[float, fl
             if wire_layer == layer and shape == "STRIPE" and x1 == x2]
 
 
-# strap pitch from the current of both rows on a rail
+# strap pitch from the rail study
 
-def test_strap_pitch_from_both_rows():
-    current = floorplan.cell_current_ma(LIBERTY, "cml_buf_1")
-    limit = floorplan.strap_pitch_limit(current, WIDTHS["cml_buf_1"])
-    assert 13.9 < limit < 14.1
-    assert bias.STRAP_PITCH <= limit
-    assert floorplan.strap_pitch_limit(current, WIDTHS["cml_buf_1"], rows=1) == pytest.approx(2 * limit)
+def test_strap_pitch_is_the_rail_studys():
+    from benches import rail_study
 
-
-def test_strap_pitch_just_past_limit():
-    limit = floorplan.strap_pitch_limit(2.5 / 1.2, 13.44)
-    assert limit == pytest.approx(2 * 2.6 * 13.44 / (2 * 2.5))
-    assert 13.44 < limit < 13.98
-
-
-@pytest.mark.parametrize("current, width, rows", [(0, 13.44, 2), (2.0, float("nan"), 2), (2.0, 13.44, 0)])
-def test_strap_pitch_refuses_bad_input(current, width, rows):
-    with pytest.raises(ValueError):
-        floorplan.strap_pitch_limit(current, width, rows)
+    assert bias.STRAP_PITCH == rail_study.PICKED_PITCH_UM
 
 
 def test_cell_current_needs_its_liberty(tmp_path):

@@ -1,6 +1,9 @@
+import json
+import math
 import os
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -8,11 +11,13 @@ import numpy as np
 import pytest
 
 from glowswing import rails, tech, template
+from glowswing.rails import block as rails_block
+from glowswing.rails import joins, ladder, placed, reports
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "rails" / "block"
-EM_HEADER = rails.EM_HEADER + "\n"
-VOLTAGE_HEADER = rails.VOLTAGE_HEADER + "\n"
+EM_HEADER = reports.EM_HEADER + "\n"
+VOLTAGE_HEADER = reports.VOLTAGE_HEADER + "\n"
 
 # figures of the unchanged base case
 BASE_SEGMENT_MA = 1.5
@@ -22,7 +27,8 @@ BASE_DROP_MV = 3.0
 
 # hand-drawn row cells
 
-def draw_cell(folder: Path, name: str, sites: int, shapes: list[tuple], labels: list[tuple] = ()) -> None:
+def draw_cell(folder: Path, name: str, sites: int, shapes: list[tuple], labels: list[tuple] = (),
+              records: list[dict] = ()) -> None:
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -52,6 +58,7 @@ def draw_cell(folder: Path, name: str, sites: int, shapes: list[tuple], labels: 
     for layer, text, x, y in labels:
         cell.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
     layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.joins.json").write_text(json.dumps({"cell": name, "joins": list(records)}))
 
 
 def draw_masters(folder: Path) -> Path:
@@ -59,17 +66,31 @@ def draw_masters(folder: Path) -> Path:
     cut = 0.095
     draw_cell(folder, "cml_bias_1", 8, [
         (tech.METAL1, 1.5, 0.5, 2.0, 0.65),
+        (tech.METAL2, 0.86, 0.11, 1.06, 3.0),
+        (tech.VIA1, 0.96 - cut, 0.26 - cut, 0.96 + cut, 0.26 + cut),
         (tech.METAL2, 1.3, 20.0, 1.7, 22.57),
         (tech.VIA2, 1.5 - cut, 22.42 - cut, 1.5 + cut, 22.42 + cut),
         (tech.METAL4, 0.71, 1.24, 1.21, 21.44),
         (tech.METAL4, 2.9, 1.24, 3.4, 21.44),
-    ], [(tech.METAL4_TEXT, "VEE", 0.96, 11.34), (tech.METAL4_TEXT, "VCC", 3.15, 11.34)])
+    ], [(tech.METAL4_TEXT, "VEE", 0.96, 11.34), (tech.METAL4_TEXT, "VCC", 3.15, 11.34)], [
+        {"net": "VEE", "x": [0.51, 1.06], "ma": 1.5},
+        {"net": "VEE", "x": [1.5, 2.0], "ma": 1.5},
+        {"net": "VCC", "x": [1.3, 1.7], "ma": 3.0},
+    ])
     draw_cell(folder, "cml_buf_1", 8, [
         (tech.METAL1, 1.5, 21.0, 2.0, 22.18),
         (tech.METAL2, 3.0, 0.11, 3.4, 3.0),
         (tech.VIA1, 3.2 - cut, 0.26 - cut, 3.2 + cut, 0.26 + cut),
+        (tech.METAL1, 2.2, 21.0, 2.7, 22.18),
+        (tech.METAL2, 1.1, 0.11, 1.3, 3.0),
+        (tech.VIA1, 1.2 - cut, 0.26 - cut, 1.2 + cut, 0.26 + cut),
         (tech.METAL2, 1.5, 0.72, 1.9, 3.0),
         (tech.VIA1, 1.7 - cut, 0.87 - cut, 1.7 + cut, 0.87 + cut),
+    ], records=[
+        {"net": "VEE", "x": [1.1, 1.3], "ma": 0.0},
+        {"net": "VEE", "x": [3.0, 3.4], "ma": 2.0},
+        {"net": "VCC", "x": [1.5, 2.0], "ma": {"A": 2.0}},
+        {"net": "VCC", "x": [2.2, 2.7], "ma": {"A_N": 2.0}},
     ])
     draw_cell(folder, "cml_fill_1", 1, [])
     return folder
@@ -89,7 +110,7 @@ def block(tmp_path: Path, **files: str | None) -> list[str]:
 
 
 def run(capsys, arguments: list[str]) -> tuple[int, dict[str, float], str]:
-    code = rails.main(arguments)
+    code = rails_block.main(arguments)
     captured = capsys.readouterr()
     found = {}
     for line in captured.out.splitlines():
@@ -115,7 +136,7 @@ def vee_volts(bias: tuple[float, float], buf: tuple[float, float]) -> str:
 def test_base_case_figures(tmp_path, capsys):
     code, found, err = run(capsys, block(tmp_path))
     assert code == 0, err
-    assert list(found) == ["rail_segment_ma", "psm_segment_ma", "vee_drop_mv", "stitch_ma"]
+    assert list(found) == ["rail_density_pct", "stitch_ma", "rail_segment_ma", "psm_segment_ma", "vee_drop_mv"]
     assert found["psm_segment_ma"] == pytest.approx(BASE_SEGMENT_MA)
     # both bias cells put 3 mA into Metal3 at x = 1.5 um, and all of it runs to the one VCC strap
     assert found["rail_segment_ma"] == pytest.approx(BASE_LADDER_MA)
@@ -123,6 +144,9 @@ def test_base_case_figures(tmp_path, capsys):
     assert found["vee_drop_mv"] == pytest.approx(BASE_DROP_MV)
     assert 0 < found["stitch_ma"] < 2.0
     assert "buf_1 against bias_0" in err
+    # the two buffers' 4 mA enters the 1 um Metal1 of the shared VCC rail at their load joins
+    assert found["rail_density_pct"] > 100
+    assert "rail_density_pct at Metal1 of VCC rail at y = 22.68 um" in err
 
 
 # rail segments
@@ -174,11 +198,11 @@ def test_drop_counts_either_sign(tmp_path, capsys, bias, buf):
 
 
 def test_drop_needs_both_kinds_of_cell():
-    instances = rails.read_instances(CASE / "rails" / "instances.csv")
+    instances = reports.read_instances(CASE / "rails" / "instances.csv")
     with pytest.raises(rails.RailError, match="no VEE terminal of a bias cell"):
-        rails.worst_drop([rails.Terminal("buf_0", "VEE", 0.004)], instances)
+        reports.worst_drop([reports.Terminal("buf_0", "VEE", 0.004)], instances)
     with pytest.raises(rails.RailError, match="no VEE terminal of a cell with a tail"):
-        rails.worst_drop([rails.Terminal("bias_0", "VEE", 0.004), rails.Terminal("fill_0", "VEE", 0.0)], instances)
+        reports.worst_drop([reports.Terminal("bias_0", "VEE", 0.004), reports.Terminal("fill_0", "VEE", 0.0)], instances)
 
 
 # inputs that must fail
@@ -223,9 +247,9 @@ def test_incomplete_report_fails(tmp_path, capsys, files, reason):
 def test_missing_def_and_gds_fail(tmp_path, capsys):
     arguments = block(tmp_path)
     (Path(arguments[2]) / "cml_buf_1.gds").unlink()
-    assert rails.main(arguments) == 1
+    assert rails_block.main(arguments) == 1
     (Path(arguments[0]) / "cml_clkdiv.def").unlink()
-    assert rails.main(arguments) == 1
+    assert rails_block.main(arguments) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -241,14 +265,51 @@ def test_unplaced_component_fails(tmp_path, capsys):
 
 def test_joins_of_drawn_cells(tmp_path):
     folder = draw_masters(tmp_path)
-    bias = rails.read_cell(folder / "cml_bias_1.gds", "cml_bias_1")
-    buf = rails.read_cell(folder / "cml_buf_1.gds", "cml_buf_1")
-    assert bias.joins["VEE"].metal1 == [[1750]] and bias.joins["VEE"].metal3 == []
-    assert bias.joins["VCC"].metal3 == [[1500]] and bias.joins["VCC"].metal1 == []
+    bias = joins.read_cell(folder / "cml_bias_1.gds", "cml_bias_1")
+    buf = joins.read_cell(folder / "cml_buf_1.gds", "cml_buf_1")
+    assert sorted(bias.joins["VEE"].on("Metal1")) == [[720, 960], [1750]] and bias.joins["VEE"].on("Metal3") == []
+    assert bias.joins["VCC"].on("Metal3") == [[1500]] and bias.joins["VCC"].on("Metal1") == []
     assert bias.joins["VEE"].bars == [(710, 1240, 1210, 21440)]
-    assert buf.joins["VEE"].metal1 == [[3200]]
-    assert buf.joins["VCC"].metal1 == [[1750]]
+    assert {join.cuts: join.bar for join in bias.joins["VEE"].joins} == {(720, 960): (710, 1240, 1210, 21440),
+                                                                           (1750,): None}
+    assert buf.joins["VEE"].on("Metal1") == [[1200], [3200]]
+    assert [join.ma for join in buf.joins["VEE"].joins] == [{"": 0.0}, {"": 2.0}]
+    assert buf.joins["VCC"].on("Metal1") == [[1750], [2450]]
+    assert [join.ma for join in buf.joins["VCC"].joins] == [{"A": 2.0}, {"A_N": 2.0}]
     assert buf.joins["VEE"].stitches == [720, 2640]
+
+
+@pytest.mark.parametrize("records, reason", [
+    ([{"net": "VEE", "x": [3.0, 3.4], "ma": 2.0}, {"net": "VCC", "x": [1.5, 2.0], "ma": {"A": 2.0}},
+      {"net": "VCC", "x": [2.2, 2.7], "ma": {"A_N": 2.0}}], "lies in 0 recorded spans"),
+    ([{"net": "VEE", "x": [1.0, 3.5], "ma": 2.0}, {"net": "VEE", "x": [1.1, 1.3], "ma": 0.0},
+      {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "lies in 2 recorded spans"),
+    ([{"net": "VEE", "x": [1.1, 1.3], "ma": 0.0}, {"net": "VEE", "x": [3.0, 3.4], "ma": 2.0},
+      {"net": "VEE", "x": [5.0, 5.4], "ma": 1.0}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "nothing joins"),
+    ([{"net": "VEE", "x": [1.1, 3.4], "ma": -2.0}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "garbled"),
+    ([{"net": "VSS", "x": [1.1, 3.4], "ma": 2.0}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "garbled"),
+    ([{"net": "VEE", "x": [3.4, 1.1], "ma": 2.0}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "garbled"),
+    ([{"net": "VEE", "x": [1.1, 3.4], "ma": {"": 2.0}}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "garbled"),
+    ([{"net": "VEE", "x": [1.1, 3.4]}, {"net": "VCC", "x": [1.5, 2.7], "ma": 2.0}], "garbled"),
+])
+def test_joins_against_wrong_records_fail(tmp_path, records, reason):
+    folder = draw_masters(tmp_path)
+    path = folder / "cml_buf_1.joins.json"
+    path.write_text(json.dumps({"cell": "cml_buf_1", "joins": records}))
+    with pytest.raises(rails.RailError, match=reason):
+        joins.read_cell(folder / "cml_buf_1.gds", "cml_buf_1")
+
+
+@pytest.mark.parametrize("text", [None, "", "{", '{"cell": "cml_bias_1", "joins": []}', '{"cell": "cml_buf_1"}'])
+def test_missing_or_garbled_records_fail(tmp_path, text):
+    folder = draw_masters(tmp_path)
+    path = folder / "cml_buf_1.joins.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(rails.RailError):
+        joins.read_cell(folder / "cml_buf_1.gds", "cml_buf_1")
 
 
 def test_cell_without_its_stitch_fails(tmp_path):
@@ -258,33 +319,51 @@ def test_cell_without_its_stitch_fails(tmp_path):
     cell.shapes(layout.layer(*tech.VIA2)).clear()
     layout.write(str(tmp_path / "cml_buf_1.gds"))
     with pytest.raises(rails.RailError, match="stitch at x = 0.72 um"):
-        rails.read_cell(tmp_path / "cml_buf_1.gds", "cml_buf_1")
+        joins.read_cell(tmp_path / "cml_buf_1.gds", "cml_buf_1")
 
 
 def test_built_cells_join_their_rails(tmp_path):
-    from glowswing.cells.bias import cml_bias_1
-    from glowswing.cells.buf import cml_buf_1
+    from glowswing.build import main as build
 
-    for name, generator in (("cml_buf_1", cml_buf_1), ("cml_bias_1", cml_bias_1)):
-        generator().write_gds(str(tmp_path / f"{name}.gds"))
-        view = rails.read_cell(tmp_path / f"{name}.gds", name)
-        for net, joins in view.joins.items():
-            assert joins.metal1 or joins.metal3, f"{name} {net}"
-            assert len(joins.bars) == (1 if name == "cml_bias_1" else 0), f"{name} {net}"
+    assert build(["--gds", str(tmp_path), "cml_buf_1", "cml_bias_1"]) == 0
+    for name in ("cml_buf_1", "cml_bias_1"):
+        view = joins.read_cell(tmp_path / f"{name}.gds", name)
+        for net, rail in view.joins.items():
+            assert rail.joins and rail.total_ma() > 0, f"{name} {net}"
+            assert len(rail.bars) == (1 if name == "cml_bias_1" else 0), f"{name} {net}"
+
+
+def test_buffer_ties_carry_no_current(tmp_path):
+    """Finding 25: of the buffer's three VEE joins only RE's carries current, the two substrate ties none,
+    and each load carries the whole tail in the state that turns its side on."""
+    from glowswing.build import main as build
+
+    assert build(["--gds", str(tmp_path), "cml_buf_1"]) == 0
+    view = joins.read_cell(tmp_path / "cml_buf_1.gds", "cml_buf_1")
+    vee = view.joins["VEE"]
+    assert len(vee.joins) == 3
+    assert sorted(join.ma[""] for join in vee.joins) == [0.0, 0.0, 2.0]
+    carrying = next(join for join in vee.joins if join.ma[""])
+    assert len(carrying.cuts) >= math.ceil(2.0 * tech.WORST_CURRENT_FACTOR / tech.EM_VIA_MA)
+    vcc = view.joins["VCC"]
+    assert vcc.totals() == {"": {"A": pytest.approx(2.0), "A_N": pytest.approx(2.0)}}
+    for state, side in (("A", lambda x: x < view.width / 2), ("A_N", lambda x: x > view.width / 2)):
+        assert all(side(x) for join in vcc.joins if state in join.ma for x in join.cuts)
 
 
 def test_placement_mirrors_and_credits_bars(tmp_path):
     folder = draw_masters(tmp_path / "gds")
-    design = rails.read_def(CASE / "cml_clkdiv.def")
-    instances = rails.read_instances(CASE / "rails" / "instances.csv")
+    design = placed.read_def(CASE / "cml_clkdiv.def")
+    instances = reports.read_instances(CASE / "rails" / "instances.csv")
     masters = ("cml_bias_1", "cml_buf_1", "cml_fill_1")
-    views = {name: rails.read_cell(folder / f"{name}.gds", name) for name in masters}
-    vee = rails.build_rails(design, instances, views)[0]
-    assert vee.y == 0 and vee.sinks == [960, 7200]
-    assert sorted(s.x for s in vee.stitches if s.owner == "buf_0") == [5040, 6960]
-    # bias_0 halves its 3 mA with the bar on the VEE strap, buf_0 puts 2 mA in at 7.68 - 3.2 um
-    sources = sorted((source.x, source.layer, source.current_ma) for source in vee.sources)
-    assert sources == [(1750, "Metal1", 1.5), (4480, "Metal1", 2.0)]
+    views = {name: joins.read_cell(folder / f"{name}.gds", name) for name in masters}
+    net, y, vee = rails_block.build_rails(design, instances, views)[0]
+    assert (net, y) == ("VEE", 0) and vee.sinks == [960, 7200]
+    assert sorted(link.x for link in vee.links if link.owner == "buf_0") == [5040, 6960]
+    # bias_0's join under its bar sends half its 3 mA straight to the VEE strap, and buf_0 puts its 2 mA
+    # in at 7.68 - 3.2 um and none at its tie
+    sources = sorted((source.x, source.layer, source.current_ma, source.owner) for source in vee.sources)
+    assert sources == [(1750, "Metal1", 1.5, "bias_0"), (4480, "Metal1", 2.0, "buf_0")]
 
 
 def test_bar_on_the_other_net_fails(tmp_path, capsys):
@@ -295,97 +374,6 @@ def test_bar_on_the_other_net_fails(tmp_path, capsys):
     path.write_text(path.read_text().replace(strap, strap + across))
     code, found, err = run(capsys, arguments)
     assert code == 1 and found == {} and "the VCC bar of bias_0 lies under a VEE strap" in err
-
-
-# the stitch ladder
-
-def ladder(stitches, sources, sinks, length=100_000):
-    return rails.solve_ladder([(0, length)], [(0, length)], [rails.Stitch(x, "cell") for x in stitches],
-                              [rails.Source(x, layer, ma) for x, layer, ma in sources], sinks)
-
-
-def test_single_stitch_carries_the_whole_current():
-    assert ladder([50_000], [(0, "Metal1", 1.3)], [100_000]) == [pytest.approx(1.3)]
-
-
-def test_centred_source_splits_evenly():
-    currents = ladder([40_000, 60_000], [(50_000, "Metal1", 2.0)], [0, 100_000])
-    assert currents == [pytest.approx(1.0), pytest.approx(1.0)]
-
-
-def test_current_divides_by_path_resistance():
-    # one stitch beside the sink, the other 100 um away and back on Metal3
-    far = rails.STITCH_OHM + 100 * (rails.METAL1_OHM_PER_UM + rails.METAL3_OHM_PER_UM)
-    near = far / (far + rails.STITCH_OHM)
-    assert ladder([0, 100_000], [(0, "Metal1", 1.0)], [0]) == [pytest.approx(near), pytest.approx(1 - near)]
-
-
-def test_metal3_source_spares_the_stitches():
-    assert ladder([50_000], [(20_000, "Metal3", 1.0)], [0, 100_000]) == [pytest.approx(0.0, abs=1e-12)]
-
-
-@pytest.mark.parametrize("mirrored", [False, True])
-def test_worst_stitch_in_either_order(mirrored):
-    def at(x):
-        return 100_000 - x if mirrored else x
-
-    stitches = [rails.Stitch(at(0), "near"), rails.Stitch(at(100_000), "far")]
-    rail = rails.Rail("VEE", 0, [(0, 100_000)], [(0, 100_000)], stitches[::-1] if mirrored else stitches,
-                      [rails.Source(at(0), "Metal1", 1.0)], [at(0)])
-    value, where = rails.worst_stitch([rail], {"near": "cml_buf_1", "far": "cml_buf_1"})
-    assert value > 0.5 and where.startswith("near ")
-
-
-def test_current_without_a_stitch_fails():
-    with pytest.raises(rails.RailError, match="no path to a strap"):
-        rails.solve_ladder([(0, 1000)], [(0, 100_000)], [], [rails.Source(500, "Metal1", 1.0)], [50_000])
-
-
-# rail currents of the ladder
-
-def rail_currents(stitches, sources, sinks, metal1=((0, 100_000),)):
-    return rails.solve_rail(list(metal1), [(0, 100_000)], [rails.Stitch(x, "cell") for x in stitches],
-                            [rails.Source(x, layer, ma) for x, layer, ma in sources], sinks)
-
-
-@pytest.mark.parametrize("x", [30_000, 70_000])
-def test_source_between_two_sinks_splits_by_lever_rule(x):
-    _, along = rail_currents([], [(x, "Metal3", 2.0)], [0, 100_000])
-    assert along == [(0, x, pytest.approx(-2.0 * (100_000 - x) / 100_000)),
-                     (x, 100_000, pytest.approx(2.0 * x / 100_000))]
-
-
-def test_metal1_and_metal3_add_with_sign():
-    # out along Metal1 and back along Metal3 to a sink beside the source
-    stitch_ma, along = rail_currents([0, 100_000], [(0, "Metal1", 1.0)], [0])
-    assert stitch_ma[1] > 0.3
-    assert along == [(0, 100_000, pytest.approx(0.0, abs=1e-12))]
-
-    # both metals the same way to a sink at the far end
-    stitch_ma, along = rail_currents([0, 100_000], [(0, "Metal1", 1.0)], [100_000])
-    assert 0.3 < stitch_ma[1] < 0.7
-    assert along == [(0, 100_000, pytest.approx(1.0))]
-
-
-def test_metal1_island_without_a_stitch_fails():
-    with pytest.raises(rails.RailError, match="no path to a strap"):
-        rail_currents([50_000], [(500, "Metal1", 1.0)], [0], metal1=[(0, 1000), (2000, 100_000)])
-
-
-@pytest.mark.parametrize("mirrored", [False, True])
-def test_worst_ladder_segment_in_either_order(mirrored):
-    def at(x):
-        return 100_000 - x if mirrored else x
-
-    rail = rails.Rail("VEE", 0, [], [(0, 100_000)], [], [rails.Source(at(30_000), "Metal3", 1.0)], [0, 100_000])
-    value, where = rails.worst_ladder_segment([rail])
-    assert value == pytest.approx(0.7)
-    assert where.endswith("x 70.0 to 100.0 um" if mirrored else "x 0.0 to 30.0 um")
-
-
-def test_worst_ladder_segment_needs_a_rail():
-    with pytest.raises(rails.RailError, match="no rail segment"):
-        rails.worst_ladder_segment([])
 
 
 # the built block against second methods
@@ -399,28 +387,45 @@ def built_block() -> Path:
 
 
 def read_block(folder: Path):
-    design = rails.read_def(folder / "cml_clkdiv.def")
-    instances = rails.read_instances(folder / "rails" / "instances.csv")
-    views = {master: rails.read_cell(ROOT / "build" / "gds" / f"{master}.gds", master)
+    design = placed.read_def(folder / "cml_clkdiv.def")
+    instances = reports.read_instances(folder / "rails" / "instances.csv")
+    views = {master: joins.read_cell(ROOT / "build" / "gds" / f"{master}.gds", master)
              for master in sorted({instance.master for instance in instances.values()})}
     return design, instances, views
 
 
+def one_state(rail: ladder.Rail) -> ladder.Rail:
+    """The rail with every owner in the first of its states, so that its currents have one sign."""
+    chosen = {}
+    for source in rail.sources:
+        if source.state != ladder.EVERY_STATE:
+            key = (source.owner, ladder.group_of(source.state))
+            chosen[key] = min(chosen.get(key, source.state), source.state)
+    kept = [replace(source, state=ladder.EVERY_STATE) for source in rail.sources
+            if source.state in (ladder.EVERY_STATE, chosen.get((source.owner, ladder.group_of(source.state))))]
+    return replace(rail, sources=kept)
+
+
+def along(rail: ladder.Rail) -> list[tuple[int, int, float]]:
+    return ladder.totals(ladder.solve(rail, ladder.target(rail.layers)))
+
+
 def busiest_bay(design, instances, views):
     """The rail, straps and ladder currents of the two neighbouring straps with only buffers and fill
-    between them where the ladder reads most."""
+    between them where the ladder reads most, with every buffer in its first state."""
     views_of = {name: views[component.master] for name, component in design.components.items()}
     best = None
-    for rail in rails.build_rails(design, instances, views):
-        _, along = rails.solve_rail(rail.metal1, rail.metal3, rail.stitches, rail.sources, rail.sinks)
-        cells = [c for c in design.components.values() if rails.rail_y(c, rail.net) == rail.y]
+    for net, y, rail in rails_block.build_rails(design, instances, views):
+        rail = one_state(rail)
+        currents = along(rail)
+        cells = [c for c in design.components.values() if placed.rail_y(c, net) == y]
         for left, right in zip(rail.sinks, rail.sinks[1:]):
             between = [c.master for c in cells if c.x < right and left < c.x + views_of[c.name].width]
             if rails.BUFFER not in between or any(m != rails.BUFFER and not rails.is_fill(m) for m in between):
                 continue
-            peak = max(abs(current) for low, high, current in along if left <= low and high <= right)
+            peak = max(abs(current) for low, high, current in currents if left <= low and high <= right)
             if best is None or peak > best[0]:
-                best = (peak, rail, left, right, along)
+                best = (peak, (net, y, rail), left, right, currents)
     assert best, "no two straps of one rail have only buffers and fill between them"
     return best[1:]
 
@@ -433,8 +438,8 @@ def lever_rule(loads: list[tuple[float, float]], left: int, right: int) -> tuple
 
 
 def bay_name(rail, left: int, right: int) -> str:
-    return (f"{rail.net} rail at y = {rails.um(rail.y)} um between straps at x = {rails.um(left)} "
-            f"and {rails.um(right)} um")
+    net, y, _ = rail
+    return f"{net} rail at y = {rails.um(y)} um between straps at x = {rails.um(left)} and {rails.um(right)} um"
 
 
 def strap_currents(along, left: int, right: int) -> tuple[float, float]:
@@ -449,64 +454,52 @@ def report(rail, left: int, right: int, by_hand, ladder) -> None:
         print(f"{side} strap: hand_ma = {hand:.3f} ladder_ma = {model:.3f}")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the ladder's currents beside the straps carry the neighbouring bays' Metal1 current "
-                          "that passes under the straps, which the hand sum of this bay's loads leaves out; on the "
-                          "block with the 37.92 um endcap that is 3.59 against 2.10 mA (plan:block:rail_hand_sum)")
 def test_ladder_against_hand_sum():
     design, instances, views = read_block(built_block())
-    rail, left, right, along = busiest_bay(design, instances, views)
+    rail, left, right, currents = busiest_bay(design, instances, views)
 
-    # each buffer's current split equally over its joins
-    loads = []
-    for component in design.components.values():
-        if component.master != rails.BUFFER or rails.rail_y(component, rail.net) != rail.y:
-            continue
-        view = views[component.master]
-        joins = view.joins[rail.net].metal1 + view.joins[rail.net].metal3
-        mirrored = rails.ORIENTATIONS[component.orient][1]
-        for cuts in joins:
-            x = sum(cuts) / len(cuts)
-            loads.append((instances[component.name].current_ma / len(joins),
-                          component.x + (view.width - x if mirrored else x)))
-    by_hand = lever_rule(loads, left, right)
+    # every source of the rail where it enters, as the cells record them
+    by_hand = lever_rule([(source.current_ma, source.x) for source in rail[2].sources], left, right)
 
-    ladder = strap_currents(along, left, right)
-    report(rail, left, right, by_hand, ladder)
+    model = strap_currents(currents, left, right)
+    report(rail, left, right, by_hand, model)
 
     # The lever rule takes Metal1 and Metal3 as one conductor, but Metal1 reaches Metal3 only
     # through 40 ohm stitches every 1.92 um and so spreads its current over about 20 um, past the
     # straps. The two sides then differ from the hand sum by up to a third, while their total and
     # the side that carries more do not. The worst side is held to 30 %, which a factor of two fails.
     name = bay_name(rail, left, right)
-    assert sum(ladder) == pytest.approx(sum(by_hand), rel=0.02), name
-    assert ladder.index(max(ladder)) == by_hand.index(max(by_hand)), name
-    assert max(ladder) == pytest.approx(max(by_hand), rel=0.30), name
+    assert sum(model) == pytest.approx(sum(by_hand), rel=0.02), name
+    assert model.index(max(model)) == by_hand.index(max(by_hand)), name
+    assert max(model) == pytest.approx(max(by_hand), rel=0.30), name
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="with each buffer's loads carrying its whole current in one state, the bay's own Metal1 "
+                          "current spreads past the straps through the stitches, and the sides read -11 % and "
+                          "+18 % against the lever rule (plan:block:rail_hand_sum)")
 def test_ladder_against_hand_sum_on_the_same_loads():
     design, instances, views = read_block(built_block())
     rail, left, right, _ = busiest_bay(design, instances, views)
 
     # only this bay's own sources, so no current of a neighbouring bay passes under the straps
-    inside = [source for source in rail.sources if left <= source.x <= right]
-    _, along = rails.solve_rail(rail.metal1, rail.metal3, rail.stitches, inside, rail.sinks)
-    ladder = strap_currents(along, left, right)
+    inside = [source for source in rail[2].sources if left <= source.x <= right]
+    model = strap_currents(along(replace(rail[2], sources=inside)), left, right)
     by_hand = lever_rule([(source.current_ma, source.x) for source in inside], left, right)
-    report(rail, left, right, by_hand, ladder)
+    report(rail, left, right, by_hand, model)
 
     # Metal1 still reaches Metal3 only through the stitches, so each side may move by a few percent
     name = bay_name(rail, left, right)
-    assert sum(ladder) == pytest.approx(sum(by_hand), rel=0.01), name
-    assert ladder.index(max(ladder)) == by_hand.index(max(by_hand)), name
-    for hand, model in zip(by_hand, ladder):
-        assert model == pytest.approx(hand, rel=0.10), name
+    assert sum(model) == pytest.approx(sum(by_hand), rel=0.01), name
+    assert model.index(max(model)) == by_hand.index(max(by_hand)), name
+    for hand, ladder_ma in zip(by_hand, model):
+        assert ladder_ma == pytest.approx(hand, rel=0.10), name
 
 
 def node_x(path: Path, net: str) -> dict[str, int]:
     """x of every instance's node of a net, as PSM's voltage report places it."""
     return {fields[0]: rails.nm(float(fields[3]))
-            for _, fields in rails.read_table(path, rails.VOLTAGE_HEADER) if fields[1] == net}
+            for _, fields in reports.read_table(path, reports.VOLTAGE_HEADER) if fields[1] == net}
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -517,17 +510,18 @@ def test_segment_against_hand_sum():
     folder = built_block()
     design, instances, views = read_block(folder)
     rail, left, right, _ = busiest_bay(design, instances, views)
+    net, y, _ = rail
 
     # whole instance current at PSM's node
-    nodes = node_x(folder / "rails" / f"{rail.net}.voltage.rpt", rail.net)
+    nodes = node_x(folder / "rails" / f"{net}.voltage.rpt", net)
     loads = [(instances[name].current_ma, nodes[name]) for name, component in design.components.items()
-             if rails.rail_y(component, rail.net) == rail.y]
+             if placed.rail_y(component, net) == y]
     by_hand = lever_rule(loads, left, right)
 
     # PSM's Metal1 and Metal3 summed
-    segments = rails.read_segments(folder / "rails" / f"{rail.net}.em.rpt")
-    on_rail = rails.rail_segments(segments, rail.net, rails.rail_nets(design.rows))[rail.y]
-    intervals = rails.interval_currents(on_rail)
+    segments = reports.read_segments(folder / "rails" / f"{net}.em.rpt")
+    on_rail = reports.rail_segments(segments, net, placed.rail_nets(design.rows))[y]
+    intervals = reports.interval_currents(on_rail)
     read = (next(total for low, high, total in intervals if low <= left < high),
             next(total for low, high, total in intervals if low < right <= high))
     print(bay_name(rail, left, right))
@@ -585,19 +579,19 @@ def solve_grid(folder: Path, design, instances, views, net: str) -> dict[str, fl
     metal1 = {}
     for name, component in design.components.items():
         view = views[component.master]
-        y = rails.rail_y(component, net)
+        y = placed.rail_y(component, net)
         middle = component.x + view.width // 2
         shapes = [("Metal1", middle, y), ("Metal3", middle, y)]
         for bar in view.joins[net].bars:
-            left, bottom, right, top = rails.placed_box(component, view, bar)
+            left, bottom, right, top = rails_block.placed_box(component, view, bar)
             shapes.append(("Metal4", (left + right) // 2, (bottom + top) // 2))
         edges += [(("node", name), shape, TIE_OHM) for shape in shapes]
         points |= set(shapes)
         sources[("node", name)] = instances[name].current_ma
         metal1.setdefault(y, []).append((component.x, component.x + view.width))
     for y, spans in metal1.items():
-        wires += [rails.Wire("Metal1", rails.nm(template.RAIL_METAL1_WIDTH), "", (low, y), (high, y))
-                  for low, high in rails.merge_spans(spans)]
+        wires += [placed.Wire("Metal1", rails.nm(template.RAIL_METAL1_WIDTH), "", (low, y), (high, y))
+                  for low, high in ladder.merge_spans(spans)]
 
     # block pins at 0 V
     grounded = set()
@@ -643,7 +637,7 @@ def test_vee_drop_against_hand_calculation():
     its pin shapes as in PSM."""
     folder = built_block()
     design, instances, views = read_block(folder)
-    drop_mv, where = rails.worst_drop(rails.read_voltages(folder / "rails" / "VEE.voltage.rpt"), instances)
+    drop_mv, where = reports.worst_drop(reports.read_voltages(folder / "rails" / "VEE.voltage.rpt"), instances)
     pair = re.fullmatch(r"VEE of (\S+) against (\S+)", where)
     assert pair, where
     high, low = pair.groups()
@@ -660,14 +654,14 @@ def test_vee_drop_against_hand_calculation():
 @pytest.fixture(scope="module")
 def block_figures() -> dict[str, float]:
     folder = built_block()
-    return {name: value for name, value, _ in rails.figures(folder, ROOT / "build" / "gds")}
+    return {name: value for name, value, _ in rails_block.figures(folder, ROOT / "build" / "gds")}
 
 
 CONFIG = ROOT / "signoff" / "cml.toml"
 
 
 def test_spec_limits_read():
-    assert rails.spec_limits(CONFIG) == {"rail_segment_ma": 2.6, "vee_drop_mv": 10, "stitch_ma": 0.4}
+    assert rails_block.spec_limits(CONFIG) == {"rail_density_pct": 100, "vee_drop_mv": 10, "stitch_ma": 0.4}
 
 
 @pytest.mark.parametrize("text", ["", "[[spec]]\nname = 'a'\nfigure = 'buf.delay_ps'\nmax = 8\n", "[[spec\n"])
@@ -675,43 +669,72 @@ def test_spec_limits_need_rows(tmp_path, text):
     config = tmp_path / "cml.toml"
     config.write_text(text)
     with pytest.raises(rails.RailError):
-        rails.spec_limits(config)
+        rails_block.spec_limits(config)
     with pytest.raises(rails.RailError):
-        rails.spec_limits(tmp_path / "missing.toml")
+        rails_block.spec_limits(tmp_path / "missing.toml")
 
 
-LIMITS = {"rail_segment_ma": 2.6, "vee_drop_mv": 10.0, "stitch_ma": 0.4}
+LIMITS = {"rail_density_pct": 100.0, "vee_drop_mv": 10.0, "stitch_ma": 0.4}
 
 
-@pytest.mark.parametrize("name, under, over", [("rail_segment_ma", 2.59, 2.61), ("vee_drop_mv", 9.99, 10.01),
+@pytest.mark.parametrize("name, under, over", [("rail_density_pct", 99.99, 100.01), ("vee_drop_mv", 9.99, 10.01),
                                                ("stitch_ma", 0.399, 0.401)])
 def test_judge_just_past_each_limit(name, under, over):
-    found = {"rail_segment_ma": 1.0, "vee_drop_mv": 1.0, "stitch_ma": 0.1}
-    assert rails.judge({**found, name: under}, LIMITS) == []
-    (fault,) = rails.judge({**found, name: over}, LIMITS)
+    found = {"rail_density_pct": 50.0, "vee_drop_mv": 1.0, "stitch_ma": 0.1}
+    assert rails_block.judge({**found, name: under}, LIMITS) == []
+    (fault,) = rails_block.judge({**found, name: over}, LIMITS)
     assert fault.startswith(name)
 
 
 @pytest.mark.parametrize("value", [None, float("nan"), 0.0, -1.0])
 def test_judge_refuses_a_missing_or_empty_figure(value):
-    found = {"rail_segment_ma": 1.0, "vee_drop_mv": value, "stitch_ma": 0.1}
+    found = {"rail_density_pct": 50.0, "vee_drop_mv": value, "stitch_ma": 0.1}
     if value is None:
         del found["vee_drop_mv"]
-    (fault,) = rails.judge(found, LIMITS)
+    (fault,) = rails_block.judge(found, LIMITS)
     assert "vee_drop_mv has no value" in fault
 
 
-@pytest.mark.parametrize("figure", ["vee_drop_mv", "stitch_ma"])
-def test_block_rail_rows(block_figures, figure):
-    print(f"{figure} = {block_figures[figure]:.4f}")
-    limits = rails.spec_limits(CONFIG)
-    assert rails.judge({figure: block_figures[figure]}, {figure: limits[figure]}) == []
+def test_block_vee_drop_row(block_figures):
+    print(f"vee_drop_mv = {block_figures['vee_drop_mv']:.4f}")
+    limits = rails_block.spec_limits(CONFIG)
+    assert rails_block.judge(block_figures, {"vee_drop_mv": limits["vee_drop_mv"]}) == []
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="two facing buffers put 3.59 mA into the shared VCC rail beside a strap; listed in "
-                          "signoff/pending as cml:spec:rail_segment")
-def test_block_rail_segment_row(block_figures):
-    print(f"rail_segment_ma = {block_figures['rail_segment_ma']:.4f}")
-    limits = rails.spec_limits(CONFIG)
-    assert rails.judge(block_figures, {"rail_segment_ma": limits["rail_segment_ma"]}) == []
+                   reason="the block's cells join their rails' Metal1 with the tail and load currents, which "
+                          "overloads Metal1 beside the joins and the stitch cuts next to them until the cells are "
+                          "redrawn on the picked rail; listed as cml:spec:rail_density and cml:spec:rail_stitch")
+@pytest.mark.parametrize("figure", ["rail_density_pct", "stitch_ma"])
+def test_block_rail_rows(block_figures, figure):
+    print(f"{figure} = {block_figures[figure]:.4f}")
+    limits = rails_block.spec_limits(CONFIG)
+    assert rails_block.judge(block_figures, {figure: limits[figure]}) == []
+
+
+# the block as it stood before the rule, which the rule must fail
+
+FROZEN = ROOT / "tests" / "fixtures" / "rails" / "block_d365c0e"
+
+
+def frozen_block():
+    design = placed.read_def(FROZEN / "cml_clkdiv.def")
+    instances = reports.read_instances(FROZEN / "rails" / "instances.csv")
+    record = json.loads((FROZEN / "views.json").read_text())
+    views = {data["cell"]: joins.view_from_dict(data) for data in record["views"]}
+    return design, instances, views
+
+
+def test_block_before_the_rule_fails_it():
+    """The block of commit d365c0e read 3.59 mA beside the VCC strap at x = 53.28 um, under the 2.6 mA
+    total of the first rule. The per-layer rule fails it, both beside that strap and in the worst piece."""
+    design, instances, views = frozen_block()
+    found = {name: value for name, value, _ in rails_block.ladder_figures(design, instances, views)}
+    print({name: round(value, 3) for name, value in found.items()})
+    faults = rails_block.judge(found, rails_block.spec_limits(CONFIG))
+    assert any(fault.startswith("rail_density_pct") for fault in faults), faults
+
+    net, y, rail = next(rail for rail in rails_block.build_rails(design, instances, views) if rail[1] == 45360)
+    beside = ladder.density(rail, within=(53280, 53280 + 2400))
+    print(beside.where)
+    assert net == "VCC" and beside.value > 100

@@ -108,13 +108,6 @@ def test_vb_keeps_wide_metal_spacing_to_vee():
     assert template.CORE_Y[0] - y1 >= 0.22 - 1e-9
 
 
-def test_rail_segment_current_keeps_metal1_in_its_limit():
-    # Metal1 takes up to 38 % of a segment's current at the process extremes
-    metal1_ma = 0.38 * template.RAIL_SEGMENT_MAX_MA
-    assert metal1_ma <= tech.EM_METAL1_MA_PER_UM * template.RAIL_METAL1_WIDTH
-    assert 0.62 * template.RAIL_SEGMENT_MAX_MA <= tech.EM_METAL_MA_PER_UM * template.RAIL_METAL3_WIDTH
-
-
 @pytest.mark.parametrize("sites", [0, -1, 1.5, True])
 def test_frame_refuses_bad_site_counts(sites):
     with pytest.raises(ValueError):

@@ -158,7 +158,7 @@ def wire(component: gf.Component, layer: tuple[int, int], box: Box, current_ma: 
 
 
 def rail_drop(component: gf.Component, sites: int, x1: float, x2: float, start: float, rail_y: float,
-              needed_ma: float) -> Box:
+              needed_ma: float, nominal_ma: float) -> Box:
     """Metal2 from y = start onto a supply rail, through Via1 into its Metal1 and Via2 into its Metal3.
 
     The drop stops short of the rail's centre line, as the frame's stitches do, and
@@ -204,6 +204,7 @@ def rail_drop(component: gf.Component, sites: int, x1: float, x2: float, start: 
     count = len(columns) * len(rows) + len(taken) * len(template.STITCH_VIA2_Y)
     if count * tech.EM_VIA_MA < needed_ma - primitives.TOLERANCE:
         raise ValueError(f"{count} Via2 over x = {left}..{right} carry under {needed_ma:.2f} mA into the rail")
+    template.record_join(component, "VEE" if inward > 0 else "VCC", (drop.x1, drop.x2), nominal_ma)
     return drop
 
 
@@ -394,14 +395,15 @@ def draw_bias(component: gf.Component) -> gf.Component:
     tie_drops = []
     for tie in (q2.tie_left, q4.tie_right):
         corner = tie_corner(component, tie)
-        tie_drops.append(rail_drop(component, SITES, tie.x1, tie.x2, corner.y2, template.VEE_Y, worst_ma("XQ3")))
+        tie_drops.append(rail_drop(component, SITES, tie.x1, tie.x2, corner.y2, template.VEE_Y, worst_ma("XQ3"),
+                                   BRANCH_MA["XQ3"] / 2))
     corner = tie_corner(component, q5.tie_left)
-    rail_drop(component, SITES, q5.tie_left.x1, q5.tie_left.x2, corner.y2, template.VEE_Y, 0.0)
+    rail_drop(component, SITES, q5.tie_left.x1, q5.tie_left.x2, corner.y2, template.VEE_Y, 0.0, 0.0)
 
     # lift diode Q1 from VCC onto the reference's collector
     diode_loop(component, q1)
     lift_drop = rail_drop(component, SITES, q1.collector.x1, q1.collector.x2, q1.collector.y2 - 0.2, template.VCC_Y,
-                          reference)
+                          reference, BRANCH_MA["XQ1"])
     wire(component, tech.METAL2, Box(q2.collector.x1, q2.collector.y1, q2.collector.x2, q1.emitter.y2), reference)
 
     # reference emitter through RE
@@ -419,7 +421,7 @@ def draw_bias(component: gf.Component) -> gf.Component:
 
     # RS to the VEE rail
     rs_drop = rail_drop(component, SITES, rs_ends.bottom.x1, rs_ends.bottom.x2, rs_ends.bottom.y2, template.VEE_Y,
-                        reference)
+                        reference, BRANCH_MA["XRS"])
 
     # sense base up from RS on Metal3, which also carries Q5's current
     sense = base_landing(component, q3, -1, right_x)
@@ -440,7 +442,8 @@ def draw_bias(component: gf.Component) -> gf.Component:
 
     # Q5's emitter through RW to the VEE rail
     wire(component, tech.METAL2, Box(rw_ends.top.x1, rw_ends.top.y1, rw_ends.top.x2, q5.emitter.y2), sink)
-    rail_drop(component, SITES, rw_ends.bottom.x1, rw_ends.bottom.x2, rw_ends.bottom.y2, template.VEE_Y, sink)
+    rail_drop(component, SITES, rw_ends.bottom.x1, rw_ends.bottom.x2, rw_ends.bottom.y2, template.VEE_Y, sink,
+              BRANCH_MA["XRW"])
 
     # sense emitter to its own ring, which carries it to the ties
     if (primitives.RING_OUTER_UM - primitives.RING_INNER_UM) * tech.EM_METAL1_MA_PER_UM < worst_ma("XQ3"):
@@ -493,13 +496,14 @@ def draw_bias(component: gf.Component) -> gf.Component:
 
     # RB to the VEE rail
     rail_drop(component, SITES, rb_ends.bottom.x1, rb_ends.bottom.x2, rb_ends.bottom.y2, template.VEE_Y,
-              worst_ma("XRB"))
+              worst_ma("XRB"), BRANCH_MA["XRB"])
 
     # RP and RC up into the VCC rail
-    for ends, sizing in ((rc_ends, rc), (rp_ends, rp)):
-        wire(component, tech.METAL1, Box(ends.top.x1, ends.top.y1, ends.top.x2,
-                                         template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1),
-             sizing.strip_current_ma)
+    for ends, sizing, branch in ((rc_ends, rc, "XRC"), (rp_ends, rp, "XRP")):
+        head = wire(component, tech.METAL1, Box(ends.top.x1, ends.top.y1, ends.top.x2,
+                                                template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1),
+                    sizing.strip_current_ma)
+        template.record_join(component, "VCC", (head.x1, head.x2), BRANCH_MA[branch])
 
     # VCC and VEE straps over the lift diode and RS
     strap_joint(component, "VCC", VCC_STRAP_X, lift_drop, template.VCC_Y, reference)

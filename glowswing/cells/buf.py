@@ -141,10 +141,13 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
         rect(component, tech.METAL2, Box(tie.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, tie.x2, corner.y2))
     edge_tie = q3.tie_right
     connect_rail(component, sites, edge_tie.x1, edge_tie.x2, 0.0)
+    for tie in (q4.tie_left, q3.tie_right):
+        template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0)
 
     # RE to the VEE rail
     rect(component, tech.METAL2, Box(re_ends.bottom.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, re_ends.bottom.x2, re_ends.bottom.y2))
     connect_rail(component, sites, re_ends.bottom.x1, re_ends.bottom.x2, worst)
+    template.record_join(component, "VEE", (re_ends.bottom.x1, re_ends.bottom.x2), tail_ma)
 
     # tail emitter to RE
     rect(component, tech.METAL2, Box(q4.emitter.x1, re_ends.top.y1, q4.emitter.x2, q4.emitter.y1))
@@ -184,13 +187,15 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     rect(component, tech.METAL2, Box(q1.collector.x1, q1.collector.y2, q1.collector.x2, left_load.bottom.y1))
     rect(component, tech.METAL2, Box(q2.collector.x1, q2.collector.y2, q2.collector.x2, right_load.bottom.y1))
 
-    # loads to the VCC rail
-    for x0 in (load_left_x, load_right_x):
+    # loads to the VCC rail, the left one carrying the tail while A is high
+    for x0, state in ((load_left_x, "A"), (load_right_x, "A_N")):
         for index in range(load.strips):
             sx = x0 + index * load.pitch_um
-            rect(component, tech.METAL1, Box(sx - primitives.HEAD_WIDENING_UM, left_load.top.y1,
-                                             sx + load.width_um + primitives.HEAD_WIDENING_UM,
-                                             template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1))
+            head = Box(sx - primitives.HEAD_WIDENING_UM, left_load.top.y1,
+                       sx + load.width_um + primitives.HEAD_WIDENING_UM,
+                       template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1)
+            rect(component, tech.METAL1, head)
+            template.record_join(component, "VCC", (head.x1, head.x2), {state: tail_ma / load.strips})
 
     # frame
     template.frame(component, sites)

@@ -1,0 +1,5 @@
+import sys
+
+from glowswing.rails.block import main
+
+sys.exit(main())
