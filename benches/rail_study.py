@@ -14,7 +14,7 @@ from pathlib import Path
 from glowswing import template
 from glowswing.rails import RailError, nm, um
 from glowswing.rails import joins as cell_joins
-from glowswing.rails.ladder import EVERY_STATE, Layer, Link, Rail, cut_current, density, worst_totals
+from glowswing.rails.ladder import EVERY_STATE, Layer, Link, Rail, judge, worst_totals
 
 NET_OF_LOAD = ("VCC", "VEE")
 OFFSET_STEP_UM = template.SITE_WIDTH
@@ -201,7 +201,10 @@ class Result:
 
 def judged(rail: Rail, span: tuple[int, int]):
     """Density, cut current and total, over the pieces and links between the end cells."""
-    return density(rail, within=span), cut_current(rail, within=span), worst_totals(rail, within=span)
+    pieces, cuts = judge(rail, within=span)
+    if pieces is None or cuts is None:
+        raise RailError(f"{rail.name} has no piece or no link between its end cells")
+    return pieces, cuts, worst_totals(rail, within=span)
 
 
 def run(case: Case, gds: Path) -> Result:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read by three reviewers before any layout existed, a second reading later added four cases, and a review of the block and the divider steps added six more. Each row below gives the failing case in short, how we answered it, and the test or sign-off item that now covers it. Rows whose part is built in a later step say so, and their items stay in ``signoff/pending`` until then.
+The plan was read by three reviewers before any layout existed, a second reading later added four cases, a review of the block and the divider steps added six more, and a review of the rail rebuild and the sequential cells four more. Each row below gives the failing case in short, how we answered it, and the test or sign-off item that now covers it. Rows whose part is built in a later step say so, and their items stay in ``signoff/pending`` until then.
 
 First review
 ------------
@@ -53,8 +53,8 @@ First review
    * - 8
      - The rail budget added the limits of Metal1 and Metal3, but current divides by conductance.
      - moderate
-     - A rail segment carries at most 2.6 mA, and the strap pitch follows from the worst current of both rows on a rail (case 4 below).
-     - The spec row rail_segment of the rails bench on the routed ``cml_clkdiv``, held by ``tests/test_rails.py::test_block_rail_segment_row`` while signoff takes no figure from that bench. Its ladder model of each rail joins Metal1 and Metal3 at every cell stitch, so the two share the current by conductance. The row reads 3.59 mA on one rail and stays open in ``signoff/pending`` (see the block note, section Results).
+     - First a 2.6 mA limit on each rail segment. Since finding 25 every layer of a rail is held to its own density at the sheet-resistance corner that loads it most.
+     - The spec row rail_density of the rails bench on the routed ``cml_clkdiv``, held by ``tests/test_rails.py::test_block_rail_rows`` while signoff takes no figure from that bench. The ladder solves each layer of a rail on its own, joined by the cells' stitches, so the layers share the current by conductance, which ``tests/test_ladder.py::test_layers_share_by_conductance`` checks by hand. The block reads 426.8 % and stays open in ``signoff/pending`` until its cells are redrawn on the rail that the rail note picks.
    * - 9
      - At the slow corner no stack keeps VX above the receiver's threshold at 1.08 V, and −40 °C was not checked.
      - serious
@@ -113,8 +113,8 @@ These cases came from a reading of the plan. Each was run at schematic level whe
    * - 4
      - The strap pitch was derived from one row's current, but each VCC and VEE rail feeds two rows. Facing buffers need straps about 14 µm apart, not 20 µm.
      - held, by hand
-     - The block's strap pitch is derived from the summed worst current of both rows on a rail, and each rail segment of the placed block is checked against 2.6 mA.
-     - ``tests/test_block.py::test_strap_pitch_from_both_rows`` holds the 13.44 µm pitch to the two-row limit of 14.02 µm from the Liberty, and the rail_segment row checks each rail of the placed block. The sum assumes current spread evenly along a row, and two facing buffers beside a strap put 3.59 mA in one segment, so the row stays open.
+     - The block's strap pitch comes from two rows facing each other across a shared rail, each drawing its worst current.
+     - The rail study (the rail note) loads each candidate rail with two facing rows at every strap offset, and ``tests/test_rail_study.py::test_picked_build_holds_every_load`` holds the picked rail and its 13.44 µm pitch that way for the buffer and the sketched latch, flip-flop and divider. ``tests/test_block.py::test_strap_pitch_is_the_rail_studys`` holds the block's pitch to the pick.
 
 Review of the block, latch, flip-flop and divider
 -------------------------------------------------
@@ -160,3 +160,38 @@ These findings came from a reading of steps 2 to 4 of the plan, with a mock Open
      - serious
      - A schematic divider study picks tail current, swing, follower current, bias temperature behaviour, topology and a wiring budget before the latch is drawn.
      - The divider study note, whose table is made by ``make study``. The VBE/R bias takes the plan's 2.5 mA latch from 61 GHz to 57 GHz at the slow corner, and ``cml_bias_1`` now carries a ΔVBE/R part that holds its current hot. No point reaches 80 GHz at the slow corner within 22 mW at schematic level. The chosen point, with 2.25 mA latches and an output stage that takes the load buffer off the slave, reaches 70 GHz there and 105.6 GHz at the typical corner, so the miss stays open in ``signoff/pending`` as plan:study:div2_slow_fmax until the extracted divider's rate bench judges it in step 5.
+
+Review of the rail rebuild and of the latch, flip-flop and divider
+------------------------------------------------------------------
+
+These findings came from a reading of steps 4 to 6 with the project's benches and ladder at schematic level. Finding 25 is covered now. The others concern cells that later steps draw, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - A 1 GHz sine through one buffer reaches the divider with a 130 ps edge, both latches are transparent together, and the divider toggles four times in two input periods.
+     - serious
+     - A max_transition on CK and CK_N of the flip-flop and divider, below the failing edge with margin, and the low-frequency row's sine through enough buffers to meet it. Rate runs step at most 0.5 ps.
+     - Open. It comes with ``cml_dff_1`` and ``cml_div2_1`` in steps 5 and 6.
+   * - 25
+     - The ladder spread a cell's current evenly over its joins, two of the buffer's three VEE joins being substrate ties, so its figures read low.
+     - serious
+     - Every generator records each join's current, ties at zero, and the ladder places each current at its join. The rule is the process specification's density in every layer, and the rail is picked on the corrected model.
+     - ``tests/test_rails.py::test_buffer_ties_carry_no_current`` on the built buffer, the records' own tests in the same file, ``test_block_before_the_rule_fails_it`` on the block of d365c0e, and the rail study (``tests/test_rail_study.py``). On the corrected model two facing rows of buffers read 5.8 mA in a segment and 0.51 mA in a stitch cut, against the finding's 4.83 mA and 0.43 mA, because every cell may sit in its worst state and the cuts are taken at 5 Ω as well as 20 Ω (the rail note). The redrawn cells get the per-cell rail test in the second half of step 4.
+   * - 26
+     - VBE(I) scaled from the 2 mA figure by a logarithm runs a 1 mA stage 15 % high, and a follower's pull-down follows VCC and the resistor corner.
+     - serious
+     - VBE(I) from the kit's model, every strip sized from its simulated worst current, and the stage's swing chosen again.
+     - Open. It comes with the redrawn cells in the second half of step 4 (plan:rails:template in ``signoff/pending``).
+   * - 27
+     - Two latches side by side need about 34 µm of route on each latch node and the follower nodes span both latches, which the study's 3 fF per node did not carry.
+     - moderate
+     - A floorplan sketch first, the route lengths turned into capacitance, and the study's point quoted again before the layout.
+     - Open. It comes with ``cml_latch_1`` and ``cml_dff_1`` in step 5.

@@ -11,7 +11,8 @@ from glowswing import template
 from glowswing.rails import NETS, ROW_HEIGHT_NM, RailError, nm, um
 from glowswing.rails import joins as cell_joins
 from glowswing.rails.joins import CellView
-from glowswing.rails.ladder import Layer, Link, Rail, cut_current, density, worst_totals
+from glowswing.rails.ladder import Layer, Link, Rail, Worst, worst_totals
+from glowswing.rails.ladder import judge as judge_rail
 from glowswing.rails.placed import ORIENTATIONS, Component, Design, rail_nets, rail_y, read_def
 from glowswing.rails.reports import (Instance, check_instances, check_terminals, read_instances, read_segments,
                                      read_voltages, worst_drop, worst_segment)
@@ -112,15 +113,11 @@ def build_rails(design: Design, instances: dict[str, Instance],
     return [(nets[y], y, rails[y]) for y in sorted(rails)]
 
 
-def worst_of(rails: list[tuple[str, int, Rail]], measure) -> tuple[float, str]:
-    found = None
-    for _, _, rail in rails:
-        worst = measure(rail)
-        if found is None or worst.value > found[0]:
-            found = (worst.value, worst.where)
-    if found is None:
+def worst_of(found: list[Worst]) -> tuple[float, str]:
+    if not found:
         raise RailError("no rail in the block")
-    return found
+    worst = max(found, key=lambda each: each.value)
+    return worst.value, worst.where
 
 
 # the block
@@ -150,11 +147,15 @@ def figures(block: Path, gds: Path) -> list[tuple[str, float, str]]:
 
 def ladder_figures(design: Design, instances: dict[str, Instance],
                    views: dict[str, CellView]) -> list[tuple[str, float, str]]:
-    rails = build_rails(design, instances, views)
+    rails = [rail for _, _, rail in build_rails(design, instances, views)]
+    judged = [judge_rail(rail) for rail in rails]
+    for rail, (pieces, cuts) in zip(rails, judged):
+        if pieces is None or cuts is None:
+            raise RailError(f"{rail.name} has no piece of rail or no stitch")
     return [
-        ("rail_density_pct", *worst_of(rails, density)),
-        ("stitch_ma", *worst_of(rails, cut_current)),
-        ("rail_segment_ma", *worst_of(rails, worst_totals)),
+        ("rail_density_pct", *worst_of([pieces for pieces, _ in judged])),
+        ("stitch_ma", *worst_of([cuts for _, cuts in judged])),
+        ("rail_segment_ma", *worst_of([worst_totals(rail) for rail in rails])),
     ]
 
 

@@ -251,48 +251,61 @@ def inside(low: int, high: int, within: tuple[int, int] | None) -> bool:
     return within is None or (within[0] <= low and high <= within[1])
 
 
-def density(rail: Rail, corner: Corner | None = None, within: tuple[int, int] | None = None) -> Worst:
-    """Largest current of any piece of any layer as a percentage of that layer's allowed current, over
-    every corner unless one is named, and over the pieces within an x span if one is given."""
+def densest_piece(solution: Solution, allowed: dict[str, float], within, where: tuple[str, str]) -> Worst | None:
+    """Largest worst-state current of a piece in percent of its layer's allowance."""
+    judged = [k for k, piece in enumerate(solution.pieces) if inside(piece.low, piece.high, within)]
+    if not judged:
+        return None
+    worst = solution.worst(solution.along)
+    k = max(judged, key=lambda index: worst[index] / allowed[solution.pieces[index].layer])
+    piece = solution.pieces[k]
+    return Worst(100 * float(worst[k] / allowed[piece.layer]),
+                 f"{piece.layer} of {where[0]}, x {um(piece.low)} to {um(piece.high)} um, "
+                 f"{worst[k]:.3f} mA of {allowed[piece.layer]:.3f} mA, {where[1]}")
+
+
+def busiest_cut(solution: Solution, within, where: tuple[str, str]) -> Worst | None:
+    """Largest worst-state current through one cut of a link, in mA."""
+    judged = [k for k, link in enumerate(solution.links) if inside(link.x, link.x, within)]
+    if not judged:
+        return None
+    worst = solution.worst(solution.through)
+    k = max(judged, key=lambda index: worst[index] / solution.links[index].cuts)
+    link = solution.links[k]
+    owner = f"{link.owner} " if link.owner else ""
+    return Worst(float(worst[k] / link.cuts),
+                 f"{owner}at x = {um(link.x)} um of {where[0]}, {link.lower} to {link.upper}, {where[1]}")
+
+
+def judge(rail: Rail, corner: Corner | None = None,
+          within: tuple[int, int] | None = None) -> tuple[Worst | None, Worst | None]:
+    """The densest piece, in percent of its layer's allowed current, and the busiest cut, in mA, over
+    every corner unless one is named, and over the pieces and links within an x span if one is given.
+    Either is None where the rail has no piece or no link there."""
     allowed = {layer.name: layer.allowed_ma for layer in rail.layers}
-    found = None
+    pieces = cuts = None
     for each in [corner] if corner else corners(rail.layers):
         solution = solve(rail, each)
-        judged = [k for k, piece in enumerate(solution.pieces) if inside(piece.low, piece.high, within)]
-        if not judged:
-            continue
-        worst = solution.worst(solution.along)
-        shares = np.full(len(solution.pieces), -1.0)
-        for k in judged:
-            shares[k] = worst[k] / allowed[solution.pieces[k].layer]
-        k = int(np.argmax(shares))
-        if found is None or 100 * shares[k] > found.value:
-            piece = solution.pieces[k]
-            found = Worst(100 * float(shares[k]),
-                          f"{piece.layer} of {rail.name}, x {um(piece.low)} to {um(piece.high)} um, "
-                          f"{worst[k]:.3f} mA of {allowed[piece.layer]:.3f} mA, {each.name}")
+        found = densest_piece(solution, allowed, within, (rail.name, each.name))
+        if found and (pieces is None or found.value > pieces.value):
+            pieces = found
+        found = busiest_cut(solution, within, (rail.name, each.name))
+        if found and (cuts is None or found.value > cuts.value):
+            cuts = found
+    return pieces, cuts
+
+
+def density(rail: Rail, corner: Corner | None = None, within: tuple[int, int] | None = None) -> Worst:
+    """Largest current of any piece of any layer as a percentage of that layer's allowed current."""
+    found, _ = judge(rail, corner, within)
     if found is None:
         raise RailError(f"{rail.name} has no piece of rail between two nodes")
     return found
 
 
 def cut_current(rail: Rail, corner: Corner | None = None, within: tuple[int, int] | None = None) -> Worst:
-    """Largest current through one cut of any link, over every corner unless one is named, and over the
-    links within an x span if one is given."""
-    found = None
-    for each in [corner] if corner else corners(rail.layers):
-        solution = solve(rail, each)
-        judged = [k for k, link in enumerate(solution.links) if inside(link.x, link.x, within)]
-        if not judged:
-            continue
-        worst = solution.worst(solution.through) / np.array([link.cuts for link in solution.links])
-        worst[[k for k in range(len(worst)) if k not in set(judged)]] = -1.0
-        k = int(np.argmax(worst))
-        if found is None or worst[k] > found.value:
-            link = solution.links[k]
-            owner = f"{link.owner} " if link.owner else ""
-            found = Worst(float(worst[k]), f"{owner}at x = {um(link.x)} um of {rail.name}, "
-                                           f"{link.lower} to {link.upper}, {each.name}")
+    """Largest current through one cut of any link."""
+    _, found = judge(rail, corner, within)
     if found is None:
         raise RailError(f"{rail.name} has no link between its layers")
     return found

@@ -63,7 +63,7 @@ The start-up runs set `chgtol=1e-16` and `trtol=1`. With the defaults, ngspice a
 
 ## Metal4 pins
 
-The endcaps of neighbouring rows sit in one column, so a shared rail meets two bias cells, 6.8 mA at 1.2 times nominal, against the 2.6 mA that a rail segment may carry. The cell therefore brings VCC and VEE up to 2 µm Metal4 bars over its own devices, centred 3.36 µm (VCC, over the lift diode Q1) and 10.08 µm (VEE, over RS) from its left edge, and the block's grid lands a strap of each net on them. Each bar reaches its rail drop through Via2, a Metal3 pad and Via3 (15 Via2 and 15 Via3 for VCC, 12 Via2 and 15 Via3 for VEE, where 2.52 mA needs 7), and the rail drops stay, so a cell with no strap works as before. We keep every Via3 at least 0.4 µm from the Metal3 rails, because the grid drops its own Via3 array where a strap crosses a rail. VB lies under the VEE rail's Metal3, so the cell also brings it out on a 1 µm × 2 µm Metal3 and Metal4 pin on the bleed wire, centred at 13.44 µm, halfway between the VEE bar and the next VCC strap of the 13.44 µm pattern, and the block joins the rows with one VB strap over each column of endcaps.
+The endcaps of neighbouring rows sit in one column, so a shared rail meets two bias cells, 6.8 mA at 1.2 times nominal, more than a rail segment can carry (the rail note). The cell therefore brings VCC and VEE up to 2 µm Metal4 bars over its own devices, centred 3.36 µm (VCC, over the lift diode Q1) and 10.08 µm (VEE, over RS) from its left edge, and the block's grid lands a strap of each net on them. Each bar reaches its rail drop through Via2, a Metal3 pad and Via3 (15 Via2 and 15 Via3 for VCC, 12 Via2 and 15 Via3 for VEE, where 2.52 mA needs 7), and the rail drops stay, so a cell with no strap works as before. We keep every Via3 at least 0.4 µm from the Metal3 rails, because the grid drops its own Via3 array where a strap crosses a rail. VB lies under the VEE rail's Metal3, so the cell also brings it out on a 1 µm × 2 µm Metal3 and Metal4 pin on the bleed wire, centred at 13.44 µm, halfway between the VEE bar and the next VCC strap of the 13.44 µm pattern, and the block joins the rows with one VB strap over each column of endcaps.
 
 With Q5 the cell is 79 sites (37.92 µm) wide. The block's grid runs its own straps across the rest of it at 16.80 µm (VCC), 23.52 µm (VEE), 30.24 µm (VCC) and 36.96 µm (VEE) from the left edge, landing only on the rails, so the cell has no other Metal4 and Q5's wiring stays on Metal3 and below. Q5 and RW stand in a column of their own right of the strip columns, and a Metal3 run from the sense column feeds Q5's collector above the VB landing. RS moved two tracks to the right, so that its rail drop still lies under the VEE bar. With the Q5 change over commit 12184c5, `signoff run signoff/cml.toml -D run=-biasdraw -j 3 --only drawn` passed drc, lvs, lef, abutment, original and pex, and `signoff run signoff/cml.toml -D run=-biasdraw -j 3 --only spec` passed every bias, stress and buffer row.
 

@@ -31,7 +31,7 @@ The core is 2 × 3.36 µm plus thirteen strap pitches of 13.44 µm wide. Each en
 
 The followpins are on Metal3 only. The cells already stitch their Metal1 rails to Metal3, and followpins on Metal1 too make pdngen drop its own Via1 and Via2 arrays along every rail within the via spacing of those stitches.
 
-The strap pitch comes from the current of both rows on a rail. The typical Liberty gives `cml_buf_1` 6232 µW at 3 V, which is 2.08 mA, and the rail check takes 1.2 times that, 2.49 mA, for the worst corner that the rail limit assumes. Two rows of buffers 13.44 µm wide facing each other put 2 × 2.49 mA / 13.44 µm = 0.371 mA/µm on a shared rail. Between two straps of one net a pitch p apart, the segment beside a strap carries half of that span, 0.371 × p / 2, and holding it to 2.6 mA gives p ≤ 14.02 µm. We take 13.44 µm, one buffer width, where the bias cell's Metal4 pins also fall. `glowswing.floorplan.strap_pitch_limit` does this sum from the Liberty, and a test holds the pitch to it.
+The strap pitch, 13.44 µm for each net, is the rail study's pick (the rail note, `doc/rails.md`). It is one buffer width, and the bias cell's Metal4 pins fall on it.
 
 Each `cml_bias_1` draws 3.3 mA at 1.2 times its typical current, and a shared rail meets two of them in the endcap column. The bias cell therefore brings VCC and VEE up to 2 µm Metal4 bars over its own devices, 3.36 µm and 10.08 µm from its edge, and the grid's straps lie exactly on them (see the bias note, section Metal4 pins). pdngen cuts a strap back to the last rail of its own net, which would leave the end rows' bias bars without a strap, so the straps run the die's full height.
 
@@ -49,33 +49,25 @@ From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` 
 | placed cells | 11 buffers, 6 endcaps, 59 fill |
 | signal wirelength | 997 µm (Metal2 181 µm, Metal3 425 µm, Metal4 391 µm), 86 vias |
 | signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 294 devices match |
-| largest rail current (ladder model) | 3.59 mA, VCC rail shared by rows 0 and 1, beside the strap at x = 53.28 µm |
-| largest stitch current (ladder model) | 0.27 mA, one Via1 and one Via2 |
+| largest rail current (ladder model, first model) | 3.59 mA, VCC rail shared by rows 0 and 1, beside the strap at x = 53.28 µm |
+| largest stitch current (ladder model, first model) | 0.27 mA, one Via1 and one Via2 |
 | largest VEE difference, buffer to bias cell | 1.3 mV, tree_0 against the lower right endcap |
 
-The rail current of one rail is over the 2.6 mA limit and stays open in `signoff/pending`. Two buffers face each other across the shared VCC rail (out_3 in row 0 from x = 56.16 µm, tree_3 in row 1 from x = 51.36 µm), and the VCC strap at x = 53.28 µm lands beside their load groups, so most of their current reaches it through the rail segment beside it. On the first block, with the 17.76 µm endcap, the same happened at x = 39.84 µm with 3.18 mA. The pitch sum above holds for current spread evenly along the row, and a buffer's loads are not spread evenly. The other three rails read 1.78 mA (VCC at the top), 1.76 mA (the shared VEE rail) and 1.28 mA. The same clustering holds for the tail, whose four RE strips join VEE within 3.5 µm. `python -m benches.rail_pitch cml_buf_1 2.4989` at commit 846a780 solves the ladder for two facing rows of abutted buffers at every offset of the straps against the cells (0.48 µm steps):
-
-| rail | pitch | worst segment | best segment | worst stitch |
-|---|---|---|---|---|
-| VCC | 13.44 µm | 2.96 mA | 2.53 mA | 0.371 mA |
-| VCC | 6.72 µm | 1.65 mA | 1.29 mA | 0.363 mA |
-| VEE | 13.44 µm | 4.18 mA | 2.59 mA | 0.390 mA |
-| VEE | 6.72 µm | 2.97 mA | 1.79 mA | 0.385 mA |
-
-Halving the pitch would cure VCC but not facing tails beside a VEE strap, so the fix belongs in the buffer's VEE join (its tail current spread along the cell, or brought up to a Metal4 pin as the bias cell does) and not only in the grid. The block keeps 13.44 µm until the buffer is drawn again.
+The rail figures above are those of the first ladder model, which spread a cell's current evenly over its joins. The corrected model, with each join at its recorded current and the rule held per layer, reads 426.8 % in the Metal1 of that VCC rail and 0.419 mA in a stitch cut, so the block fails both rail rows. The rail note gives those figures with their run, and the rail study that picks the rail the cells are redrawn on. The block keeps 13.44 µm.
 
 ## Rail check
 
-OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) with every instance at 1.2 times its typical Liberty leakage, set by `set_pdnsim_inst_power`. A CML cell draws a constant current, so its leakage is its whole supply current. The fill cells draw nothing. The reader `glowswing.rails` turns the reports and the placed DEF into the figures that the rails bench prints. signoff takes no figure from a bench command that does not read a cell's extracted netlist, so its three spec rows stay open with a 'tool:' reason, and `tests/test_rails.py` holds the same figures to the same limits in the meantime (`test_block_rail_rows`, and `test_block_rail_segment_row` as a listed miss).
+OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) with every instance at 1.2 times its typical Liberty leakage, set by `set_pdnsim_inst_power`. A CML cell draws a constant current, so its leakage is its whole supply current. The fill cells draw nothing. The reader `glowswing.rails` turns the reports, the placed DEF and the cells' GDS with their recorded joins into the figures that the rails bench prints. signoff takes no figure from a bench command that does not read a cell's extracted netlist, so its three spec rows stay open, and `tests/test_rails.py` holds the same figures to the same limits in the meantime (`test_block_vee_drop_row`, and `test_block_rail_rows` as a listed miss while the rails are over).
 
 | figure | from | limit |
 |---|---|---|
-| `rail_segment_ma` | our ladder model of each rail | 2.6 mA |
-| `stitch_ma` | the same ladder | 0.4 mA |
+| `rail_density_pct` | our ladder of each rail (the rail note) | 100 % |
+| `stitch_ma` | the same ladder, per cut | 0.4 mA |
 | `vee_drop_mv` | OpenROAD's VEE voltage at each buffer and bias cell | 10 mV |
+| `rail_segment_ma` | the same ladder, all layers together at the target resistances, for comparison only | none |
 | `psm_segment_ma` | OpenROAD's own rail segment currents, for comparison only | none |
 
-OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the spec row is judged on our own model, and that miss stays listed in `signoff/pending`. The ladder model builds each rail from the placed DEF as Metal1 (1.0 µm, 0.135 Ω/□) and Metal3 (2.0 µm, 0.103 Ω/□) joined at every cell stitch (one Via1 and one Via2, 40 Ω), with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. On the first block, for the buffers between the two straps of its worst place, the hand sum by the lever rule gave 2.69 mA and 1.81 mA into the two straps, and the ladder 3.18 mA and 1.32 mA. The totals agreed, and the sides differed by up to a third because Metal1 reaches Metal3 only through 40 Ω stitches every 1.92 µm and so spreads its current over about 20 µm, past the straps. `tests/test_rails.py::test_ladder_against_hand_sum` holds the worst side to 30 %, which a factor of two fails. On the block with the 37.92 µm endcap the ladder sends 3.59 mA to the left strap and the hand sum 2.10 mA. The totals agree whatever the model, because the two figures beside the straps must add up to the loads between them. The ladder's figures also carry the neighbouring bays' Metal1 current, which passes under the straps on its way to a stitch and back. Solved on the bay's own loads alone, the ladder gives 2.20 mA and 2.29 mA against the hand sum's 2.10 mA and 2.38 mA (`test_ladder_against_hand_sum_on_the_same_loads`, within 10 % a side). The first test stays in as a listed miss, with the row plan:block:rail_hand_sum in `signoff/pending`. The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
+OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the rows are judged on our own ladder, and that miss stays listed in `signoff/pending`. The ladder builds each rail from the placed DEF as Metal1 and Metal3 joined at every cell stitch, with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. With every buffer in its first state, the ladder sends 3.84 mA and 1.14 mA into the two straps of the busiest bay and the lever rule 3.06 mA and 1.93 mA (`tests/test_rails.py::test_ladder_against_hand_sum`, worst side within 30 %, totals within 2 %). The sides differ because Metal1 reaches Metal3 only through the stitches and so spreads its current past the straps. Solved on the bay's own sources alone, the ladder gives 2.72 mA and 2.27 mA, 11 % and 18 % off the lever rule, which misses that test's 10 % and stays a listed miss (plan:block:rail_hand_sum). The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
 
 ## What OpenROAD needed beyond a CMOS row
 
