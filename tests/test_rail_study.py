@@ -120,3 +120,21 @@ def test_buffer_as_drawn_fails_the_picked_build():
     result = rail_study.run(rail_study.Case(rail_study.PICKED_BUILD, "cml_buf_1", rail_study.PICKED_PITCH_UM, 0.0),
                             GDS)
     assert result.density_pct > 100 and result.density_at.startswith("Metal1")
+
+
+def test_join_cut_current_by_hand():
+    # a 2.7 mA load over 2.4 um holds six Via2 columns, (2.4 - 0.1 - 0.19) / 0.41 + 1, in two rows
+    view, current = rail_study.synthetic_view("cml_latch_1")
+    assert rail_study.join_cut_ma(view, current) == pytest.approx(2.7 / 12)
+
+
+def result(density, offset):
+    case = rail_study.Case("first", "cml_buf_1", 13.44, offset)
+    return rail_study.Result(case, density, f"at {offset}", 0.1 + offset / 100, "", 1.0, 0.2)
+
+
+@pytest.mark.parametrize("order", [(120.0, 80.0), (80.0, 120.0)])
+def test_table_takes_worst_and_best_in_either_order(order):
+    (header, row) = rail_study.table([result(order[0], 0.0), result(order[1], 0.48)])
+    assert header.split()[3:6] == ["density_pct", "best_density_pct", "stitch_ma"]
+    assert row.split()[3:6] == ["120", "80", "0.105"]
