@@ -391,7 +391,8 @@ def draw_bias(component: gf.Component) -> gf.Component:
             rect(component, tech.METAL1, Box(low.x1, low.y2, low.x2, high.y1))
     rect(component, tech.METAL1, Box(q2.tie_right.x2, q2.tie_right.y1, q4.tie_left.x1, q1.tie_left.y2))
 
-    # ties down to the VEE rail at both outer edges, and Q5's own
+    # Ties down to the VEE rail at both outer edges, and Q5's own. Q3's emitter current reaches
+    # the rail through the substrate ring and both outer drops, and is recorded as half on each.
     tie_drops = []
     for tie in (q2.tie_left, q4.tie_right):
         corner = tie_corner(component, tie)

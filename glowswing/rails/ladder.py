@@ -27,7 +27,6 @@ VIA_OHM = (5.0, 9.0, 20.0)
 DENSITY_MA_PER_UM = {"Metal1": tech.EM_METAL1_MA_PER_UM, "Metal2": tech.EM_METAL_MA_PER_UM,
                      "Metal3": tech.EM_METAL_MA_PER_UM, "Metal4": tech.EM_METAL_MA_PER_UM,
                      "Metal5": tech.EM_METAL_MA_PER_UM}
-CUT_MA = tech.EM_VIA_MA
 
 EVERY_STATE = ""
 
