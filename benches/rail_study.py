@@ -61,7 +61,7 @@ class Build:
 
 
 BUILDS = {
-    "first": Build("first", (("Metal1", template.RAIL_METAL1_WIDTH), ("Metal3", template.RAIL_METAL3_WIDTH))),
+    "first": Build("first", (("Metal1", 1.0), ("Metal3", 2.0))),
     "metal3_2p6": Build("metal3_2p6", (("Metal1", 1.0), ("Metal3", 2.6))),
     "wide_metal3": Build("wide_metal3", (("Metal1", 1.0), ("Metal3", 3.0))),
     "metal3_3p4": Build("metal3_3p4", (("Metal1", 1.0), ("Metal3", 3.4))),

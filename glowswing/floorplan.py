@@ -44,6 +44,7 @@ def cells_tcl(liberty: Path) -> str:
     values = {
         "vcc_volts": VCC_VOLTS,
         "row_height": template.ROW_HEIGHT,
+        "rail_width": template.RAIL_METAL3_WIDTH,
         "strap_pitch": bias.STRAP_PITCH,
         "strap_width": bias.STRAP_WIDTH,
         "vcc_strap_x": bias.VCC_STRAP_X,

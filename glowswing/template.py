@@ -18,7 +18,7 @@ TRACK_OFFSET = 0.24
 
 # supply rails, centred on the bottom (VEE) and top (VCC) edges
 RAIL_METAL1_WIDTH = 1.0
-RAIL_METAL3_WIDTH = 2.0
+RAIL_METAL3_WIDTH = 3.4
 VEE_Y = 0.0
 VCC_Y = ROW_HEIGHT
 
@@ -37,6 +37,14 @@ STITCH_VIA2_Y = (0.26,)
 STITCH_METAL2_WIDTH = 0.42
 STITCH_METAL2_Y = (RAIL_EDGE_CLEARANCE, 0.46)
 STITCH_SIDE_CLEARANCE = round(STITCH_METAL2_WIDTH / 2 + 0.105, 6)
+
+# Tail and load currents enter the rail's Metal3 through Via2 rows above the stitches'
+# row, from a cell's own Metal2 drop, so that none of them enters the rail's Metal1.
+# A stitch whose pad would meet such a drop is left out.
+JOIN_VIA2_Y = (0.67, 1.08)
+JOIN_CUT_PITCH = 0.41
+JOIN_CUT_ENCLOSURE = 0.05
+METAL2_SPACE = 0.21
 
 # Bias rail. It keeps 0.22 um from the 1 um VEE Metal1, the kit's spacing for
 # metal wider than 0.3 um over a parallel run of more than 1 um.
@@ -93,7 +101,7 @@ def stitch_x(sites: int) -> list[float]:
     return [round(STITCH_OFFSET + STITCH_PITCH * i, 6) for i in range(max(count, 0))]
 
 
-def _rail(component: gf.Component, name: str, y: float, width: float) -> None:
+def _rail(component: gf.Component, name: str, y: float, width: float, joins: list[dict] = ()) -> None:
     half1 = RAIL_METAL1_WIDTH / 2
     half3 = RAIL_METAL3_WIDTH / 2
 
@@ -107,7 +115,11 @@ def _rail(component: gf.Component, name: str, y: float, width: float) -> None:
     sites = round(width / SITE_WIDTH)
     half_via = VIA_SIZE / 2
     inward = 1 if y == VEE_Y else -1
+    keep_out = [record["x"] for record in joins if record["net"] == name and carries_current(record)]
+    reach = STITCH_METAL2_WIDTH / 2 + METAL2_SPACE
     for x in stitch_x(sites):
+        if any(x - reach < right and left < x + reach for left, right in keep_out):
+            continue
         low, high = sorted(y + inward * offset for offset in STITCH_METAL2_Y)
         _rect(component, tech.METAL2, x - STITCH_METAL2_WIDTH / 2, low, x + STITCH_METAL2_WIDTH / 2, high)
         cuts = [(tech.VIA1, STITCH_VIA1_Y)] + [(tech.VIA2, offset) for offset in STITCH_VIA2_Y]
@@ -134,6 +146,34 @@ def record_join(component: gf.Component, net: str, x: tuple[float, float], curre
     component.info["rail_joins"] = joins
 
 
+def carries_current(record: dict) -> bool:
+    currents = record["ma"].values() if isinstance(record["ma"], dict) else [record["ma"]]
+    return any(current > 0 for current in currents)
+
+
+def upper_join(component: gf.Component, net: str, x: tuple[float, float], needed_ma: float,
+               current_ma: float | dict[str, float]) -> int:
+    """Via2 rows from a Metal2 drop over x = (left, right), which the caller draws, into the rail's
+    Metal3 in the cell's own half; the join is recorded. Raises unless the cuts carry needed_ma."""
+    y = VEE_Y if net == "VEE" else VCC_Y
+    inward = 1 if net == "VEE" else -1
+    half = VIA_SIZE / 2
+    span = x[1] - x[0] - 2 * JOIN_CUT_ENCLOSURE - VIA_SIZE
+    columns = math.floor(span / JOIN_CUT_PITCH + 1e-9) + 1 if span >= -1e-9 else 0
+    start = tech.snap((x[0] + x[1]) / 2 - (columns - 1) * JOIN_CUT_PITCH / 2)
+    for column in range(columns):
+        centre_x = start + column * JOIN_CUT_PITCH
+        for offset in JOIN_VIA2_Y:
+            centre_y = y + inward * offset
+            _rect(component, tech.VIA2, tech.snap(centre_x - half), tech.snap(centre_y - half),
+                  tech.snap(centre_x + half), tech.snap(centre_y + half))
+    count = columns * len(JOIN_VIA2_Y)
+    if count * tech.EM_VIA_MA < needed_ma - 1e-9:
+        raise ValueError(f"{count} Via2 over x = {x[0]}..{x[1]} carry under {needed_ma:.2f} mA into the {net} rail")
+    record_join(component, net, x, current_ma)
+    return count
+
+
 def frame(component: gf.Component, sites: int) -> gf.Component:
     """Draw the row frame of a cell that is the given number of sites wide."""
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
@@ -144,8 +184,9 @@ def frame(component: gf.Component, sites: int) -> gf.Component:
     _rect(component, tech.PR_BOUNDARY, 0, 0, width, ROW_HEIGHT)
 
     # supply rails
-    _rail(component, "VEE", VEE_Y, width)
-    _rail(component, "VCC", VCC_Y, width)
+    joins = list(component.info["rail_joins"]) if "rail_joins" in component.info else []
+    _rail(component, "VEE", VEE_Y, width, joins)
+    _rail(component, "VCC", VCC_Y, width, joins)
 
     # bias rail
     y0, y1 = VB_TRACK

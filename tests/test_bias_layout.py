@@ -344,7 +344,11 @@ def test_no_via3_near_a_rail(cell):
     assert all(low - 1e-6 <= cut.bottom and cut.top <= high + 1e-6 for cut in boxes(cell, tech.VIA3))
 
 
-@pytest.mark.parametrize("bottom, away", [(1.345, 1), (20.635, -1)])
+LOW = template.RAIL_METAL3_WIDTH / 2 + bias.VIA3_RAIL_SPACE - primitives.VIA_ENCLOSURE_UM - 0.005
+HIGH = template.ROW_HEIGHT - template.RAIL_METAL3_WIDTH / 2 - bias.VIA3_RAIL_SPACE - 0.7 + primitives.VIA_ENCLOSURE_UM + 0.005
+
+
+@pytest.mark.parametrize("bottom, away", [(round(LOW, 6), 1), (round(HIGH, 6), -1)])
 def test_via3_just_inside_the_rail_space_is_refused(bottom, away):
     # two rows of cuts that fill the box, 0.005 um nearer to a rail than the space
     bias.via3_array(gf.Component(), primitives.Box(0, bottom + away * 0.005, 1, bottom + away * 0.005 + 0.7), 0.0)

@@ -77,7 +77,7 @@ def test_ports_and_size(cell):
     assert template.sites_for(boundary.width()) == 28
 
 
-def test_signal_pins_sit_on_neighbouring_tracks(cell):
+def test_pins_of_a_pair_keep_two_free_tracks_about_the_centre(cell):
     ports = {port.name: port for port in cell.ports}
     tracks = {}
     for name in ("A", "A_N", "Y", "Y_N"):
@@ -85,8 +85,10 @@ def test_signal_pins_sit_on_neighbouring_tracks(cell):
         track = round((x - template.TRACK_OFFSET) / template.TRACK_PITCH)
         assert x == pytest.approx(template.track_x(track))
         tracks[name] = track
-    assert abs(tracks["A"] - tracks["A_N"]) == 1
-    assert abs(tracks["Y"] - tracks["Y_N"]) == 1
+    width = cell.info["width_um"]
+    for one, other in (("A", "A_N"), ("Y", "Y_N")):
+        assert abs(tracks[one] - tracks[other]) == 3
+        assert template.track_x(tracks[one]) + template.track_x(tracks[other]) == pytest.approx(width)
 
 
 def schematic_devices():

@@ -366,7 +366,7 @@ def test_openroad_reads_the_fill_abstract(tmp_path):
     assert lef.write(tmp_path, tmp_path, ["cml_fill_2"], cdl=cdl) == []
     text = (tmp_path / "cml_fill_2.lef").read_text()
     assert "  CLASS CORE SPACER ;" in text and "SIZE 0.96 BY 22.68 ;" in text
-    assert pins_of(text)["VCC"]["rects"] == {"Metal1": [(0, 22.18, 0.96, 23.18)], "Metal3": [(0, 21.68, 0.96, 23.68)]}
+    assert pins_of(text)["VCC"]["rects"] == {"Metal1": [(0, 22.18, 0.96, 23.18)], "Metal3": [(0, 20.98, 0.96, 24.38)]}
 
     openroad = shutil.which("openroad")
     assert openroad, "openroad is not on PATH"

@@ -113,15 +113,6 @@ def test_picked_build_holds_every_load(load):
     assert max(result.join_cut_ma for result in results) <= 0.4
 
 
-def test_buffer_as_drawn_fails_the_picked_build():
-    """The buffer's loads and tail entering Metal1, as it is drawn today, fail the rule on any build."""
-    if not (GDS / "cml_buf_1.joins.json").is_file():
-        pytest.fail(f"{GDS} has no cml_buf_1 with its joins, make gds builds it")
-    result = rail_study.run(rail_study.Case(rail_study.PICKED_BUILD, "cml_buf_1", rail_study.PICKED_PITCH_UM, 0.0),
-                            GDS)
-    assert result.density_pct > 100 and result.density_at.startswith("Metal1")
-
-
 def test_join_cut_current_by_hand():
     # a 2.7 mA load over 2.4 um holds six Via2 columns, (2.4 - 0.1 - 0.19) / 0.41 + 1, in two rows
     view, current = rail_study.synthetic_view("cml_latch_1")

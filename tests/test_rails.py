@@ -474,10 +474,6 @@ def test_ladder_against_hand_sum():
     assert max(model) == pytest.approx(max(by_hand), rel=0.30), name
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="with each buffer's loads carrying its whole current in one state, the bay's own Metal1 "
-                          "current spreads past the straps through the stitches, and the sides read -11 % and "
-                          "+18 % against the lever rule (plan:block:rail_hand_sum)")
 def test_ladder_against_hand_sum_on_the_same_loads():
     design, instances, views = read_block(built_block())
     rail, left, right, _ = busiest_bay(design, instances, views)
@@ -701,10 +697,6 @@ def test_block_vee_drop_row(block_figures):
     assert rails_block.judge(block_figures, {"vee_drop_mv": limits["vee_drop_mv"]}) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the block's cells join their rails' Metal1 with the tail and load currents, which "
-                          "overloads Metal1 beside the joins and the stitch cuts next to them until the cells are "
-                          "redrawn on the picked rail; listed as cml:spec:rail_density and cml:spec:rail_stitch")
 @pytest.mark.parametrize("figure", ["rail_density_pct", "stitch_ma"])
 def test_block_rail_rows(block_figures, figure):
     print(f"{figure} = {block_figures[figure]:.4f}")

@@ -62,7 +62,7 @@ def test_rails_and_boundary():
     component = framed(2)
     assert boxes(component, tech.PR_BOUNDARY) == [(0, 0, 0.96, 22.68)]
     assert boxes(component, tech.METAL1) == [(0, -0.5, 0.96, 0.5), (0, 0.72, 0.96, 1.02), (0, 22.18, 0.96, 23.18)]
-    assert boxes(component, tech.METAL3) == [(0, -1.0, 0.96, 1.0), (0, 21.68, 0.96, 23.68)]
+    assert boxes(component, tech.METAL3) == [(0, -1.7, 0.96, 1.7), (0, 20.98, 0.96, 24.38)]
     assert boxes(component, tech.METAL1_PIN) == boxes(component, tech.METAL1)
     assert boxes(component, tech.METAL3_PIN) == boxes(component, tech.METAL3)
     assert sorted(port.name for port in component.ports) == ["VB", "VCC", "VEE"]
@@ -132,14 +132,14 @@ def test_signal_pin_at_both_limits():
     component = framed(2)
     template.signal_pin(component, "A", 0, (template.PIN_Y[0], template.PIN_Y[0] + 0.72))
     template.signal_pin(component, "A_N", 1, (template.PIN_Y[1] - 0.72, template.PIN_Y[1]), width=template.PIN_MAX_WIDTH)
-    assert template.PIN_Y == (1.48, 21.2)
+    assert template.PIN_Y == (2.18, 20.5)
 
 
 @pytest.mark.parametrize(
     "track, y, width",
     [
-        (0, (1.475, 3.0), 0.2),  # into the VEE rail's track
-        (0, (3.0, 21.205), 0.2),  # into the VCC rail's track
+        (0, (2.175, 3.0), 0.2),  # into the VEE rail's track
+        (0, (3.0, 20.505), 0.2),  # into the VCC rail's track
         (0, (3.0, 3.715), 0.2),  # under the Metal2 minimum area
         (0, (3.0, 4.0), 0.195),  # under the Metal2 minimum width
         (0, (3.0, 4.0), 0.275),  # too wide for neighbouring tracks

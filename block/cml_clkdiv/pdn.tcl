@@ -16,7 +16,7 @@ set_voltage_domain -name {CORE} -power {VCC} -ground {VEE}
 # Metal3 alone. On Metal1 too, pdngen drops Via1 and Via2 arrays along every rail
 # within the via spacing of the cells' stitches.
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
-add_pdn_stripe -grid {grid} -layer {Metal3} -width {2.0} -followpins
+add_pdn_stripe -grid {grid} -layer {Metal3} -width $rail_width -followpins
 
 # VCC and VEE straps alternate at half the same-net pitch, over the endcaps' Metal4 pins.
 # They run the die's full height, because pdngen cuts a strap back to the last rail

@@ -159,17 +159,23 @@ def wire(component: gf.Component, layer: tuple[int, int], box: Box, current_ma: 
 
 def rail_drop(component: gf.Component, sites: int, x1: float, x2: float, start: float, rail_y: float,
               needed_ma: float, nominal_ma: float) -> Box:
-    """Metal2 from y = start onto a supply rail, through Via1 into its Metal1 and Via2 into its Metal3.
-
-    The drop stops short of the rail's centre line, as the frame's stitches do, and
-    takes in any stitch that it comes near.
+    """Metal2 from y = start onto a supply rail. A drop that carries current joins the rail's Metal3
+    through Via2 rows above the stitches, and the frame leaves out any stitch that it would meet. A
+    substrate tie's drop joins Metal1 through Via1 and Metal3 through Via2, and takes in any stitch
+    that it comes near.
     """
     inward = 1 if rail_y < template.ROW_HEIGHT / 2 else -1
-    rows = (template.STITCH_VIA1_Y, template.STITCH_VIA1_Y + primitives.VIA_PITCH_UM)
+    net = "VEE" if inward > 0 else "VCC"
+    carrying = nominal_ma > 0
+    rows = template.JOIN_VIA2_Y if carrying else (template.STITCH_VIA1_Y, template.STITCH_VIA1_Y + primitives.VIA_PITCH_UM)
     edge = rail_y + inward * template.RAIL_EDGE_CLEARANCE
     reach = rail_y + inward * (rows[-1] + template.VIA_SIZE / 2 + primitives.VIA_ENCLOSURE_UM)
     if (start - reach) * inward < -1e-9:
         raise ValueError(f"a rail drop from y = {start} does not reach past its vias at {reach:.3f}")
+    if carrying:
+        drop = rect(component, tech.METAL2, Box(x1, min(start, edge), x2, max(start, edge)))
+        template.upper_join(component, net, (x1, x2), needed_ma, nominal_ma)
+        return drop
 
     # stitches nearer than the Metal2 spacing are taken in
     half_stitch = template.STITCH_METAL2_WIDTH / 2
@@ -204,7 +210,7 @@ def rail_drop(component: gf.Component, sites: int, x1: float, x2: float, start: 
     count = len(columns) * len(rows) + len(taken) * len(template.STITCH_VIA2_Y)
     if count * tech.EM_VIA_MA < needed_ma - primitives.TOLERANCE:
         raise ValueError(f"{count} Via2 over x = {left}..{right} carry under {needed_ma:.2f} mA into the rail")
-    template.record_join(component, "VEE" if inward > 0 else "VCC", (drop.x1, drop.x2), nominal_ma)
+    template.record_join(component, net, (drop.x1, drop.x2), nominal_ma)
     return drop
 
 
@@ -262,10 +268,11 @@ def strap_joint(component: gf.Component, name: str, centre_x: float, drop: Box, 
     near = rail_y + inward * (template.RAIL_METAL3_WIDTH / 2 + VIA3_RAIL_SPACE)
     pad_y = sorted((tech.snap(near), tech.snap(near + inward * STRAP_PAD_HEIGHT)))
     column = (max(bar.x1, drop.x1), min(bar.x2, drop.x2))
-    if column[1] - column[0] < template.METAL2_MIN_WIDTH or pad_y[0] > drop.y2 or pad_y[1] < drop.y1:
+    if column[1] - column[0] < template.METAL2_MIN_WIDTH:
         raise ValueError(f"the {name} strap at x = {centre_x} misses its rail drop {drop}")
 
-    # Metal2 of the drop up under the pad, Via2, pad and Via3
+    # Metal2 of the drop on up under the pad, clear of the rail's Metal3, then Via2, pad and Via3
+    rect(component, tech.METAL2, Box(column[0], min(drop.y1, pad_y[0]), column[1], max(drop.y2, pad_y[1])))
     primitives.via_array(component, Box(column[0], pad_y[0], column[1], pad_y[1]), tech.VIA2, needed_ma)
     pad = wire(component, tech.METAL3, Box(bar.x1, pad_y[0], bar.x2, pad_y[1]), needed_ma)
     via3_array(component, pad, needed_ma)
@@ -364,8 +371,8 @@ def draw_bias(component: gf.Component) -> gf.Component:
 
     # RB low in the first strip column, RC and RP hung from VCC, RD level with Q3's collector
     rb_ends = primitives.add_strips(component, strip_x[0], STRIP_BODY_BOTTOM, rb)
-    rc_ends = primitives.add_strips(component, strip_x[0], tech.snap(HUNG_BODY_TOP - rc.length_um), rc, ("bar", "open"))
-    rp_ends = primitives.add_strips(component, strip_x[1], tech.snap(HUNG_BODY_TOP - rp.length_um), rp, ("bar", "open"))
+    rc_ends = primitives.add_strips(component, strip_x[0], tech.snap(HUNG_BODY_TOP - rc.length_um), rc)
+    rp_ends = primitives.add_strips(component, strip_x[1], tech.snap(HUNG_BODY_TOP - rp.length_um), rp)
     rd_top_bar = tech.snap(q3.collector.y1 + COLLECTOR_WIRE_OFFSET)
     rd_body = tech.snap(rd_top_bar - primitives.HEAD_LENGTH_UM - rd.length_um)
     rd_ends = primitives.add_strips(component, strip_x[2], rd_body, rd)
@@ -499,12 +506,12 @@ def draw_bias(component: gf.Component) -> gf.Component:
     rail_drop(component, SITES, rb_ends.bottom.x1, rb_ends.bottom.x2, rb_ends.bottom.y2, template.VEE_Y,
               worst_ma("XRB"), BRANCH_MA["XRB"])
 
-    # RP and RC up into the VCC rail
+    # RP and RC up into the VCC rail's Metal3
     for ends, sizing, branch in ((rc_ends, rc, "XRC"), (rp_ends, rp, "XRP")):
-        head = wire(component, tech.METAL1, Box(ends.top.x1, ends.top.y1, ends.top.x2,
-                                                template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1),
-                    sizing.strip_current_ma)
-        template.record_join(component, "VCC", (head.x1, head.x2), BRANCH_MA[branch])
+        top = ends.top
+        wire(component, tech.METAL2, Box(top.x1, top.y1, top.x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE),
+             sizing.strip_current_ma)
+        template.upper_join(component, "VCC", (top.x1, top.x2), sizing.strip_current_ma, BRANCH_MA[branch])
 
     # VCC and VEE straps over the lift diode and RS
     strap_joint(component, "VCC", VCC_STRAP_X, lift_drop, template.VCC_Y, reference)

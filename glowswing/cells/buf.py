@@ -92,7 +92,9 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     lower_y = tech.snap(LOWER_TIER_BOTTOM - primitives.DEVICE_BOTTOM_UM)
     upper_y = tech.snap(lower_y + DEVICE_HEIGHT)
     centre = width / 2
-    inner_track = sites // 2 - 1
+
+    # the pins of each pair two free tracks apart, about the centre line
+    inner_track = sites // 2 - 2
 
     def mirror(x: float) -> float:
         return tech.snap(width - x)
@@ -115,8 +117,8 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     load_y = tech.snap(LOAD_BODY_TOP - load.length_um)
     load_left_x = tech.snap(q1.emitter.center[0] - load_span / 2)
     load_right_x = tech.snap(mirror(load_left_x + load_span))
-    left_load = primitives.add_strips(component, load_left_x, load_y, load, ("bar", "open"))
-    right_load = primitives.add_strips(component, load_right_x, load_y, load, ("bar", "open"))
+    left_load = primitives.add_strips(component, load_left_x, load_y, load)
+    right_load = primitives.add_strips(component, load_right_x, load_y, load)
     if left_load.outline.y1 < q1.outline.y2 + primitives.PSD_SPACE_UM:
         raise ValueError(f"loads of {values['rl_ohm']:.1f} ohm do not fit above the pair")
     if left_load.bottom.x2 > centre - template.TRACK_PITCH:
@@ -144,10 +146,9 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     for tie in (q4.tie_left, q3.tie_right):
         template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0)
 
-    # RE to the VEE rail
+    # RE into the VEE rail's Metal3
     rect(component, tech.METAL2, Box(re_ends.bottom.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, re_ends.bottom.x2, re_ends.bottom.y2))
-    connect_rail(component, sites, re_ends.bottom.x1, re_ends.bottom.x2, worst)
-    template.record_join(component, "VEE", (re_ends.bottom.x1, re_ends.bottom.x2), tail_ma)
+    template.upper_join(component, "VEE", (re_ends.bottom.x1, re_ends.bottom.x2), worst, tail_ma)
 
     # tail emitter to RE
     rect(component, tech.METAL2, Box(q4.emitter.x1, re_ends.top.y1, q4.emitter.x2, q4.emitter.y1))
@@ -187,15 +188,11 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     rect(component, tech.METAL2, Box(q1.collector.x1, q1.collector.y2, q1.collector.x2, left_load.bottom.y1))
     rect(component, tech.METAL2, Box(q2.collector.x1, q2.collector.y2, q2.collector.x2, right_load.bottom.y1))
 
-    # loads to the VCC rail, the left one carrying the tail while A is high
-    for x0, state in ((load_left_x, "A"), (load_right_x, "A_N")):
-        for index in range(load.strips):
-            sx = x0 + index * load.pitch_um
-            head = Box(sx - primitives.HEAD_WIDENING_UM, left_load.top.y1,
-                       sx + load.width_um + primitives.HEAD_WIDENING_UM,
-                       template.VCC_Y - template.RAIL_METAL1_WIDTH / 2 + 0.1)
-            rect(component, tech.METAL1, head)
-            template.record_join(component, "VCC", (head.x1, head.x2), {state: tail_ma / load.strips})
+    # loads into the VCC rail's Metal3, the left one carrying the tail while A is high
+    for ends, state in ((left_load, "A"), (right_load, "A_N")):
+        top = ends.top
+        rect(component, tech.METAL2, Box(top.x1, top.y1, top.x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE))
+        template.upper_join(component, "VCC", (top.x1, top.x2), worst, {state: tail_ma})
 
     # frame
     template.frame(component, sites)
@@ -203,16 +200,16 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     # outputs
     pin_low = tech.snap(q1.outline.y2)
     left_pin = template.track_x(inner_track)
-    right_pin = template.track_x(inner_track + 1)
+    right_pin = template.track_x(inner_track + 3)
     half = template.METAL2_MIN_WIDTH / 2
     rect(component, tech.METAL2, Box(left_load.bottom.x2, left_load.bottom.y1, left_pin + half, left_load.bottom.y2))
     rect(component, tech.METAL2, Box(right_pin - half, right_load.bottom.y1, right_load.bottom.x1, right_load.bottom.y2))
     template.signal_pin(component, "Y_N", inner_track, (pin_low, tech.snap(left_load.bottom.y2)))
-    template.signal_pin(component, "Y", inner_track + 1, (pin_low, tech.snap(right_load.bottom.y2)))
+    template.signal_pin(component, "Y", inner_track + 3, (pin_low, tech.snap(right_load.bottom.y2)))
 
     # inputs, mirrored about the cell's centre
     stub = tech.snap(q1.tie_right.x1 - WIRE_SPACE)
-    for device, name, track, x_pin in ((q1, "A", inner_track, left_pin), (q2, "A_N", inner_track + 1, right_pin)):
+    for device, name, track, x_pin in ((q1, "A", inner_track, left_pin), (q2, "A_N", inner_track + 3, right_pin)):
         base = device.base
         if device is q1:
             reach = Box(base.x2 - 0.1, base.y1, stub, base.y2)

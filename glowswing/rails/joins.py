@@ -208,15 +208,18 @@ def read_layout(path: Path, name: str) -> CellView:
         for piece in (metal1 & strip).each():
             found.joins.append(Join("Metal1", (piece.bbox().center().x,)))
 
-        # Metal2 drops from the core. A drop with cuts into both metals counts as a Metal1 join,
-        # the worse case for the stitches.
+        # Metal2 from the core onto the rail, anything but a stitch's own pad. A drop with cuts into
+        # both metals counts as a Metal1 join, the worse case for the stitches.
+        stitch_y = y + inward * nm(template.STITCH_VIA1_Y)
+        stitch_cuts = {(nm(x), stitch_y) for x in template.stitch_x(sites)}
         for drop in metal2.interacting(rail3).each():
-            reach = drop.bbox()
-            if not (reach.top > y + half3 if inward > 0 else reach.bottom < y - half3):
-                continue
             shape = db.Region(drop)
             cuts1 = sorted(cut.bbox().center().x for cut in via1.inside(shape).inside(rail1).each())
             cuts3 = sorted(cut.bbox().center().x for cut in via2.inside(shape).inside(rail3).each())
+            own = [cut for cut in (via1.inside(shape) + via2.inside(shape)).each()
+                   if (cut.bbox().center().x, cut.bbox().center().y) not in stitch_cuts]
+            if not own:
+                continue
             if cuts1:
                 found.joins.append(Join("Metal1", tuple(cuts1)))
             elif cuts3:
@@ -228,16 +231,19 @@ def read_layout(path: Path, name: str) -> CellView:
                 outline = bar.bbox()
                 found.bars.append((outline.left, outline.bottom, outline.right, outline.top))
 
-        # stitches, as the template places them
+        # Stitches where the template places them. The frame leaves out a stitch that would meet a
+        # current-carrying join, so a place holds either every cut of a stitch or none.
         for x_um in template.stitch_x(sites):
             x = nm(x_um)
-            for cuts, offsets in ((via1, (template.STITCH_VIA1_Y,)), (via2, template.STITCH_VIA2_Y)):
-                for offset in offsets:
-                    centre = db.Point(x, y + inward * nm(offset))
-                    if not any(cut.bbox().center() == centre for cut in cuts.each()):
-                        raise RailError(f"{name}: the {net} stitch at x = {x_um} um "
-                                        f"has no cut at y = {um(centre.y)} um")
-            found.stitches.append(x)
+            places = [(cuts, db.Point(x, y + inward * nm(offset)))
+                      for cuts, offsets in ((via1, (template.STITCH_VIA1_Y,)), (via2, template.STITCH_VIA2_Y))
+                      for offset in offsets]
+            drawn = [any(cut.bbox().center() == centre for cut in cuts.each()) for cuts, centre in places]
+            if any(drawn) and not all(drawn):
+                missing = next(centre for (_, centre), present in zip(places, drawn) if not present)
+                raise RailError(f"{name}: the {net} stitch at x = {x_um} um has no cut at y = {um(missing.y)} um")
+            if all(drawn):
+                found.stitches.append(x)
         joins[net] = found
     return CellView(name, width, joins)
 
