@@ -184,7 +184,7 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - The ladder spread a cell's current evenly over its joins, two of the buffer's three VEE joins being substrate ties, so its figures read low.
      - serious
      - Every generator records each join's current, ties at zero, and the ladder places each current at its join. The rule is the process specification's density in every layer, and the rail is picked on the corrected model.
-     - ``tests/test_rails.py::test_buffer_ties_carry_no_current`` on the built buffer, the records' own tests in the same file, ``test_block_before_the_rule_fails_it`` on the block of d365c0e, and the rail study (``tests/test_rail_study.py``). On the corrected model two facing rows of buffers read 5.8 mA in a segment and 0.51 mA in a stitch cut, against the finding's 4.83 mA and 0.43 mA, because every cell may sit in its worst state and the cuts are taken at 5 Ω as well as 20 Ω (the rail note). The redrawn cells get the per-cell rail test in the second half of step 4.
+     - ``tests/test_rails.py::test_buffer_ties_carry_no_current`` on the built buffer, the records' own tests in the same file, ``test_block_before_the_rule_fails_it`` on the block of d365c0e, and the rail study (``tests/test_rail_study.py``). On the corrected model two facing rows of buffers read 5.8 mA in a segment and 0.51 mA in a stitch cut, against the finding's 4.83 mA and 0.43 mA, because every cell may sit in its worst state and the cuts are taken at 5 Ω as well as 20 Ω (the rail note). The redrawn cells pass the per-cell rail test (``tests/test_cell_rails.py``, 83.8 % on the buffer), and the block rebuilt on them meets every rail row (60.0 %, 0.026 mA), from ``make block`` at commit c537358.
    * - 26
      - VBE(I) scaled from the 2 mA figure by a logarithm runs a 1 mA stage 15 % high, and a follower's pull-down follows VCC and the resistor corner.
      - serious

@@ -13,7 +13,7 @@ The flow is our own OpenROAD Tcl in `block/cml_clkdiv/`, run by `make block` (an
 | die | 200.64 µm × 113.40 µm |
 | endcaps | `cml_bias_1` at both ends of every row, the right one mirrored (FN or S) |
 | utilisation | 69 % (cells and endcaps over the core, fill not counted) |
-| fill | 59 fill cells, four from the netlist and 55 from `filler_placement` |
+| fill | 60 fill cells, four from the netlist and 56 from `filler_placement` |
 | pins | 10 signal pins, all on Metal4 at the bottom edge, where the pin placer put them (Metal3 on the sides and Metal4 on the top were offered too) |
 
 With three rows both nets have a rail shared by two rows: VEE at the bottom of row 0, VCC between rows 0 and 1, VEE between rows 1 and 2, VCC at the top of row 2. The endcaps of all three rows stand in one column at each end, so every shared rail meets two bias cells there.
@@ -24,7 +24,7 @@ The core is 2 × 3.36 µm plus thirteen strap pitches of 13.44 µm wide. Each en
 
 | layer | shape | width | pitch | joins |
 |---|---|---|---|---|
-| Metal3 | followpins over the cells' rails | 2.0 µm | row | the cells' rails, which stitch their own Metal1 |
+| Metal3 | followpins over the cells' rails | 3.4 µm, the template's rail | row | the cells' rails, which stitch their own Metal1 |
 | Metal4 | VCC and VEE straps, alternating, the die's full height | 2.0 µm | 13.44 µm per net, 6.72 µm apart | Via3 where they cross a rail of their net |
 | Metal5 | over every rail | 2.0 µm | 45.36 µm per net | Via4 onto the straps |
 | TopMetal1 | over every strap, block pins of VCC and VEE | 3.0 µm | 13.44 µm per net | TopVia1 onto Metal5 |
@@ -41,23 +41,23 @@ VB is one net in the block. Inside a row it runs on each cell's Metal1 track by 
 
 ## Results
 
-From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml -D run=-lead -j 3` (routed check) at commit 3d04dc8, the first block with the 37.92 µm endcap.
+From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml` (routed check) at commit c537358, the block on the cells redrawn on the picked rail.
 
 | figure | value |
 |---|---|
-| core area | 12345 µm² (181.44 µm × 68.04 µm) |
-| placed cells | 11 buffers, 6 endcaps, 59 fill |
-| signal wirelength | 997 µm (Metal2 181 µm, Metal3 425 µm, Metal4 391 µm), 86 vias |
-| signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 294 devices match |
-| largest rail current (ladder model, first model) | 3.59 mA, VCC rail shared by rows 0 and 1, beside the strap at x = 53.28 µm |
-| largest stitch current (ladder model, first model) | 0.27 mA, one Via1 and one Via2 |
-| largest VEE difference, buffer to bias cell | 1.3 mV, tree_0 against the lower right endcap |
+| core area | 12345 µm² (181.44 µm × 68.04 µm), 69 % utilisation |
+| placed cells | 11 buffers, 6 endcaps, 60 fill |
+| signal wirelength | 986 µm (Metal2 228 µm, Metal3 424 µm, Metal4 334 µm), 83 vias |
+| signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 324 devices match |
+| largest rail density (ladder) | 60.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 80.2 µm |
+| largest stitch cut current (ladder) | 0.026 mA |
+| largest VEE difference, buffer to bias cell | 0.93 mV |
 
-The rail figures above are those of the first ladder model, which spread a cell's current evenly over its joins. The corrected model, with each join at its recorded current and the rule held per layer, reads 426.8 % in the Metal1 of that VCC rail and 0.419 mA in a stitch cut, so the block fails both rail rows. The rail note gives those figures with their run, and the rail study that picks the rail the cells are redrawn on. The block keeps 13.44 µm.
+Every rail row is met. On the cells as first drawn, whose tail and load currents joined the rails' Metal1, the same block read 426.8 % and 0.419 mA (commit 7bbd5dc), and the first ladder model had read 3.59 mA beside the strap at x = 53.28 µm. The rail note tells how the rail was picked and what changed.
 
 ## Rail check
 
-OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) with every instance at 1.2 times its typical Liberty leakage, set by `set_pdnsim_inst_power`. A CML cell draws a constant current, so its leakage is its whole supply current. The fill cells draw nothing. The reader `glowswing.rails` turns the reports, the placed DEF and the cells' GDS with their recorded joins into the figures that the rails bench prints. signoff takes no figure from a bench command that does not read a cell's extracted netlist, so its three spec rows stay open, and `tests/test_rails.py` holds the same figures to the same limits in the meantime (`test_block_vee_drop_row`, and `test_block_rail_rows` as a listed miss while the rails are over).
+OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) with every instance at 1.2 times its typical Liberty leakage, set by `set_pdnsim_inst_power`. A CML cell draws a constant current, so its leakage is its whole supply current. The fill cells draw nothing. The reader `glowswing.rails` turns the reports, the placed DEF and the cells' GDS with their recorded joins into the figures that the rails bench prints. signoff takes no figure from a bench command that does not read a cell's extracted netlist, so its three spec rows stay open, and `tests/test_rails.py` holds the same figures to the same limits in the meantime (`test_block_vee_drop_row` and `test_block_rail_rows`).
 
 | figure | from | limit |
 |---|---|---|
@@ -67,7 +67,7 @@ OpenROAD's `analyze_power_grid -enable_em` runs on VCC and VEE (`rails.tcl`) wit
 | `rail_segment_ma` | the same ladder, all layers together at the target resistances, for comparison only | none |
 | `psm_segment_ma` | OpenROAD's own rail segment currents, for comparison only | none |
 
-OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the rows are judged on our own ladder, and that miss stays listed in `signoff/pending`. The ladder builds each rail from the placed DEF as Metal1 and Metal3 joined at every cell stitch, with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. With every buffer in its first state, the ladder sends 3.84 mA and 1.14 mA into the two straps of the busiest bay and the lever rule 3.06 mA and 1.93 mA (`tests/test_rails.py::test_ladder_against_hand_sum`, worst side within 30 %, totals within 2 %). The sides differ because Metal1 reaches Metal3 only through the stitches and so spreads its current past the straps. Solved on the bay's own sources alone, the ladder gives 2.72 mA and 2.27 mA, 11 % and 18 % off the lever rule, which misses that test's 10 % and stays a listed miss (plan:block:rail_hand_sum). The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
+OpenROAD's analysis gives each instance one node at the middle of its pins and ties the cell's Metal1 and Metal3 rails together there, so a buffer's whole current enters the rail at its centre, and two facing buffers put 5 mA into one point. Its rail segment reading (4.7 mA on this block) misses a lever-rule hand sum by far more than 25 %, so the rows are judged on our own ladder, and that miss stays listed in `signoff/pending`. The ladder builds each rail from the placed DEF as Metal1 and Metal3 joined at every cell stitch, with each cell's current entering where its own layout joins the rail, read from its GDS, and every strap crossing as a sink. With every buffer in its first state, the ladder sends 3.12 mA and 1.87 mA into the two straps of the busiest bay and the lever rule 3.10 mA and 1.88 mA (`tests/test_rails.py::test_ladder_against_hand_sum`, worst side within 30 %, totals within 2 %, and `test_ladder_against_hand_sum_on_the_same_loads` on the bay's own sources, within 10 %). The VEE drop is OpenROAD's, at its own node of each instance. A numpy solve of the whole VEE grid from the DEF gives 1.38 mV for the same pair against its 1.31 mV (`test_vee_drop_against_hand_calculation`).
 
 ## What OpenROAD needed beyond a CMOS row
 

@@ -8,14 +8,15 @@ Cells sit on `CmlSite`, 0.48 µm × 22.68 µm. The rails are shared by abutment 
 
 | item | drawing |
 |---|---|
-| VCC, VEE | 1.0 µm Metal1 under 2.0 µm Metal3, centred on the top and bottom edges |
-| rail stitches | Via1, a 0.42 µm × 0.35 µm Metal2 pad and Via2, on tracks 1, 5, 9 … of each cell |
+| VCC, VEE | 1.0 µm Metal1 under 3.4 µm Metal3, centred on the top and bottom edges |
+| rail stitches | Via1, a 0.42 µm × 0.35 µm Metal2 pad and Via2, on tracks 1, 5, 9 … of each cell, except where a current join's Metal2 would meet them |
+| current joins | Via2 rows 0.67 µm and 1.08 µm from the edge, from the cell's own Metal2 into the rail's Metal3 |
 | VB | 0.30 µm Metal1 from y = 0.72 µm to 1.02 µm, full width |
-| signal pins | Metal2 on the 0.48 µm tracks (x = 0.24 + 0.48 k), from y = 1.48 µm to 21.20 µm |
+| signal pins | Metal2 on the 0.48 µm tracks (x = 0.24 + 0.48 k), from y = 2.18 µm to 20.50 µm |
 
 Each rail is shared with the flipped row beside it, so a cell draws its stitches and any other cut or Metal2 in the rail only in its own half, 0.11 µm or more from the edge. The two rows' shapes then never come closer than the Via1 and Metal2 spacings, whatever cells face each other. The stitch pad is wide and low so that Metal2 dropping onto VB keeps 0.21 µm to it, and cells under three sites wide have no stitch.
 
-Connections to VEE cross the VB track on Metal2 and land on the VEE Metal1 through Via1.
+Every tail and load current reaches its rail on the cell's own Metal2 (crossing the VB track on the VEE side) and enters the rail's Metal3 through Via2 rows in the cell's own half. No tail or load current enters the rail's Metal1, so two facing rows of any of our cells hold the process specification's density in every layer of the rail (the rail note, `doc/rails.md`). The frame leaves out a stitch whose pad would meet such a join. Substrate ties, which carry no current, still land on the Metal1 through Via1. Each generator records the current of every join it draws, and the build writes them beside the GDS as `CELL.joins.json` for the rail check.
 
 ## Cells
 
@@ -28,7 +29,7 @@ Connections to VEE cross the VB track on Metal2 and land on the VEE Metal1 throu
 
 ### cml_buf_1
 
-The pair Q1 and Q2 switches the tail into one of two loads of 150 Ω (five 750 Ω rppd strips each). Between the pair's emitters and the tail Q4 sits a diode-connected HBT Q3. It drops the tail's collector by one VBE, because with both inputs at the VCC level the tail would otherwise see 2.1 V across it at 3.15 V and 125 °C, over the 1.6 V limit. The tail's RE is 100 Ω, four 400 Ω strips.
+The pair Q1 and Q2 switches the tail into one of two loads of 150 Ω (five 750 Ω rppd strips each). The pins of each pair stand two free tracks apart about the centre line (A and Y_N on track 12, A_N and Y on track 15), which took the typical delay at fan-out of one from 2.56 ps to 2.46 ps and the slow one from 3.41 ps to 3.29 ps (sign-off runs at commits b6265b1 and c537358). Between the pair's emitters and the tail Q4 sits a diode-connected HBT Q3. It drops the tail's collector by one VBE, because with both inputs at the VCC level the tail would otherwise see 2.1 V across it at 3.15 V and 125 °C, over the 1.6 V limit. The tail's RE is 100 Ω, four 400 Ω strips.
 
 The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB − VBE(I/Nx))/I, where VB = VBE(2 mA) + 0.2 V is the rail that every cell shares. Deriving RE from the rail keeps a wider tail at its current: with Nx = 2 a fixed 0.2 V/I would give 2.31 mA instead of 2 mA. The generator refuses a swing outside 250 mV to 380 mV, a current that breaks ICMAX, and any set whose devices do not fit the 28-site frame. Only the default set (Nx = 1, 2 mA, 300 mV) is drawn and signed off today.
 
@@ -54,13 +55,13 @@ Every resistor is rppd, built from parallel strips of at least one square. Each 
 
 ## Measured
 
-These figures come from `signoff run signoff/cml.toml -D run=-lead -j 3` at commit 3d04dc8, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
+These figures come from `signoff run signoff/cml.toml` at commit c537358, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
 
 | figure | bound | measured | worst at |
 |---|---|---|---|
 | buf swing_mv | 250 to 380 | 288.8 to 324.7 | slow, 2.85 V, 125 °C |
 | buf tail_ma | 1.6 to 2.4 | 1.818 to 2.197 | typical, 3.15 V, 125 °C |
-| buf delay_ps | 8 at most, 4.5 aimed at typical | 2.56 typical, 3.41 slow | slow |
+| buf delay_ps | 8 at most, 4.5 aimed at typical | 2.46 typical, 3.29 slow | slow |
 | bias tail_ma | 1.6 to 2.4 | 1.830 to 2.197 | typical, 3.15 V, 125 °C |
 | bias startup_ok | 1 | 1 at all eight points | |
 | primitives worst_error_pct | 2 at most | 0.62 | RE of the rsil tail TS |

@@ -18,7 +18,7 @@ Every generator records each join it draws with its nominal current (`template.r
 
 The ladder's split between layers was compared with a hand calculation: 2 mA injected a quarter of the way between two straps on 1 µm Metal1 and 2 µm Metal3, shorted together at the source and the straps, sends 1.5 mA left, 37.7 % of it in Metal1 at the corner that loads Metal1 most (`tests/test_ladder.py::test_layers_share_by_conductance`, to 0.01 %). The worst-state superposition was compared with all eight assignments of three two-state cells solved one by one (`test_worst_state_against_every_assignment`).
 
-## The block as it stands
+## The block on the first rail
 
 The first rail build is 1.0 µm Metal1 under 2.0 µm Metal3, stitched by one Via1 and one Via2 every 1.92 µm. The buffer's loads and RE join its Metal1. `make block` and `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` at commit 7bbd5dc (the cells and block are those of d365c0e, with the joins recorded) give:
 
@@ -68,9 +68,29 @@ The rail is 1.0 µm Metal1 under 3.4 µm Metal3, stitched as before, at a strap 
 
 We kept the 13.44 µm pitch rather than 3.0 µm of Metal3 at a denser grid, because the bias cell's Metal4 bars sit on that pattern and the straps already take 30 % of Metal4, which the block also routes on. 3.0 µm at 13.44 µm held every load too, but with 5 % to spare on the buffer. The wider rail costs 0.7 µm of pin height at each edge: signal pins, which keep one track clear of the Metal3, then span y = 2.18 µm to 20.50 µm. The grid's Metal3 followpins widen to 3.4 µm with it.
 
+## The redrawn cells and the block
+
+The template now draws the picked rail, and `cml_buf_1` and `cml_bias_1` take every tail and load current into the Metal3 through Via2 rows 0.67 µm and 1.08 µm from the edge. The buffer's RE drop holds 20 cuts and each load group 22, and the frame leaves out the stitches that those drops would meet, eight of the buffer's fourteen. Each row cell is tested the way the study loads it (`tests/test_cell_rails.py`), two rows of it facing at every offset of the 13.44 µm pitch, at 1.2 times its typical Liberty current:
+
+| cell | VCC rail | VEE rail | worst stitch cut |
+|---|---|---|---|
+| `cml_buf_1` | 83.8 % | 62.9 % | 0.024 mA |
+| `cml_bias_1` | 67.2 % | 56.7 % | 0.022 mA |
+
+The fill cells record no current. The bias cell is an endcap and never abuts itself, but it passes all the same, with its bars left off the straps. On the block rebuilt from these cells, `make block` and `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` at commit c537358 give:
+
+| figure | value | limit |
+|---|---|---|
+| `rail_density_pct` | 60.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 80.2 µm | 100 % |
+| `stitch_ma` | 0.026 mA | 0.4 mA |
+| `vee_drop_mv` | 0.93 mV | 10 mV |
+| `rail_segment_ma` | 4.09 mA, all layers together | none |
+
+With the currents entering Metal3, the ladder also meets the lever rule within 1 % on the busiest bay, on that bay's own sources and on every source of the rail (`tests/test_rails.py::test_ladder_against_hand_sum_on_the_same_loads` and `test_ladder_against_hand_sum`), where Metal1 joins had pushed the sides 11 % to 41 % apart.
+
 ## What this does not cover
 
-- The sketches stand in for cells not yet drawn, so the latch, flip-flop and divider are judged again on their own layouts in steps 5 and 6.
+- The sketches stand in for cells not yet drawn, so the latch, flip-flop and divider get the per-cell test on their own layouts in steps 5 and 6.
 - Both rows' cells are in line, which is the worst case for facing clusters. Rows out of line are covered only through the block's own check.
 - The densities are taken on drawn widths. The line width delta (section 2.13, down to −56 nm for Metal3) would take the 84 % to 85 %.
 - The Via3 arrays under the straps are taken as ideal sinks, and the straps themselves, Metal5 and TopMetal1 are not judged. The VCC drop is not judged either.
