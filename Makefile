@@ -37,7 +37,7 @@ lock:
 gds: env
 	$(PY) -m glowswing.build --gds build/gds $(CELLS)
 
-# Metal1 of every resistor head against its strip's current
+# Metal1 and Via1 of every resistor head against its strip's current, and the cuts of every rail join
 heads: gds
 	$(PY) -m glowswing.heads build/gds cml_buf_1 cml_bias_1 cml_primitives
 

@@ -1,7 +1,9 @@
-"""Metal1 of every rppd strip head against the strip's current, which is its share of the branch's
-worst current as the generator sized it (StripSet): python -m glowswing.heads GDS_DIR CELL..."""
+"""Metal1 and Via1 of every rppd strip head against the strip's current, which is its share of the
+branch's worst current as the generator sized it (StripSet), and the cuts of every join to a supply
+rail against the worst current that the generator recorded for it: python -m glowswing.heads GDS_DIR CELL..."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +20,10 @@ NSD_BLOCK = (7, 21)
 
 # turns that bring a head's outward direction to +y
 OUTWARD = {"upper": db.Trans.R0, "lower": db.Trans.R180, "right": db.Trans.R90, "left": db.Trans.R270}
+
+
+# cells that sit in a row and so must record their joins
+ROW_CELLS = ("cml_buf_1", "cml_bias_1")
 
 
 class HeadError(ValueError):
@@ -44,6 +50,27 @@ class Head:
         x, y = self.strip.left * DBU_UM, self.strip.bottom * DBU_UM
         return (f"{self.cell} strip at ({x:.3f}, {y:.3f}) {self.side} head: "
                 f"width_um = {self.width_um:.3f} needed_um = {self.needed_um:.3f}")
+
+
+@dataclass(frozen=True)
+class Cuts:
+    """A group of cuts and the worst current that runs through them."""
+    cell: str
+    what: str
+    count: int
+    current_ma: float
+
+    @property
+    def carried_ma(self) -> float:
+        return self.count * tech.EM_VIA_MA
+
+    @property
+    def failing(self) -> bool:
+        return self.carried_ma < self.current_ma - TOLERANCE
+
+    def line(self) -> str:
+        return (f"{self.cell} {self.what}: cuts = {self.count} carried_ma = {self.carried_ma:.3f} "
+                f"needed_ma = {self.current_ma:.3f}")
 
 
 # strips and heads in the layout
@@ -119,8 +146,9 @@ def path_width(metal1: db.Region, contacts: db.Region, via1: db.Region) -> int:
     raise HeadError("the Metal1 over the contacts reaches no Via1")
 
 
-def measure_heads(layout: db.Layout, cell_name: str) -> list[tuple[db.Box, str, int]]:
-    """Every rppd head of a cell as (strip body, side, narrowest Metal1 in dbu)."""
+def measure_heads(layout: db.Layout, cell_name: str) -> list[tuple[db.Box, str, int, db.Box, int]]:
+    """Every rppd head of a cell as (strip body, side, narrowest Metal1 in dbu, outline of the Metal1 over
+    its contacts, Via1 cuts on that Metal1). Heads whose Metal1 is merged share the outline and the cuts."""
     if abs(layout.dbu - DBU_UM) > TOLERANCE:
         raise HeadError(f"database unit is {layout.dbu} um, expected {DBU_UM}")
     cell = layout.cell(cell_name)
@@ -150,33 +178,66 @@ def measure_heads(layout: db.Layout, cell_name: str) -> list[tuple[db.Box, str, 
             if over.is_empty():
                 raise HeadError(f"{where} has no Metal1 over its contacts")
             turn = OUTWARD[side]
+            reached = via1.interacting(over)
             try:
-                width = path_width(over.transformed(turn), cuts.transformed(turn),
-                                   via1.interacting(over).transformed(turn))
+                width = path_width(over.transformed(turn), cuts.transformed(turn), reached.transformed(turn))
             except HeadError as error:
                 raise HeadError(f"{where}: {error}") from None
-            measured.append((box, side, width))
+            measured.append((box, side, width, over.bbox(), reached.count()))
     return measured
 
 
-def with_currents(cell_name: str, measured: list[tuple[db.Box, str, int]],
-                  currents: dict[tuple[int, int, int, int], float]) -> list[Head]:
-    """Measured heads with the current of each strip, looked up by its body's box in dbu."""
-    heads = []
-    for box, side, width in measured:
+def with_currents(cell_name: str, measured: list[tuple[db.Box, str, int, db.Box, int]],
+                  currents: dict[tuple[int, int, int, int], float]) -> tuple[list[Head], list[Cuts]]:
+    """Measured heads with the current of each strip, looked up by its body's box in dbu, and the Via1
+    of each head's Metal1 with the current of every strip that the Metal1 gathers."""
+    heads, groups = [], {}
+    for box, side, width, outline, count in measured:
         key = (box.left, box.bottom, box.right, box.top)
         if key not in currents:
             raise HeadError(f"strip {box} of {cell_name} is in no sizing of its generator")
         heads.append(Head(cell_name, box, side, width * DBU_UM, currents[key]))
-    return heads
+        group = groups.setdefault((outline.left, outline.bottom, outline.right, outline.top), [box, side, count, 0.0])
+        group[3] += currents[key]
+    cuts = [Cuts(cell_name, f"strip at ({box.left * DBU_UM:.3f}, {box.bottom * DBU_UM:.3f}) {side} head Via1",
+                 count, current) for box, side, count, current in groups.values()]
+    return heads, cuts
 
 
-def check_layout(layout: db.Layout, cell_name: str, currents: dict[tuple[int, int, int, int], float]) -> list[Head]:
+def check_layout(layout: db.Layout, cell_name: str,
+                 currents: dict[tuple[int, int, int, int], float]) -> tuple[list[Head], list[Cuts]]:
     return with_currents(cell_name, measure_heads(layout, cell_name), currents)
 
 
 def worst_first(heads: list[Head]) -> list[Head]:
     return sorted(heads, key=lambda head: head.width_um / head.needed_um)
+
+
+def fullest_first(groups: list[Cuts]) -> list[Cuts]:
+    return sorted(groups, key=lambda group: group.carried_ma / group.current_ma if group.current_ma else math.inf)
+
+
+def join_cuts(path: Path, cell_name: str) -> list[Cuts]:
+    """The cuts of every join of a cell to its rails, against the worst current recorded for the join.
+    A Metal1 join without cuts is held by its width instead, as a strip head is."""
+    from glowswing.rails import RailError, joins
+
+    try:
+        view = joins.read_cell(path, cell_name)
+    except RailError as error:
+        raise HeadError(str(error)) from None
+    found = []
+    for net, rail in view.joins.items():
+        for join in rail.joins:
+            if join.piece:
+                continue
+            if join.worst_ma is None:
+                raise HeadError(f"the {net} join of {cell_name} at x = {min(join.cuts) * DBU_UM:.3f} um "
+                                "has no worst current recorded")
+            cut = "Via1" if join.layer == "Metal1" else "Via2"
+            where = f"{net} join {cut} at x = {min(join.cuts) * DBU_UM:.3f} to {max(join.cuts) * DBU_UM:.3f} um"
+            found.append(Cuts(cell_name, where, len(join.cuts), join.worst_ma))
+    return found
 
 
 # currents from the generators
@@ -250,12 +311,17 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args(argv)
 
-    heads = []
+    heads, cuts = [], []
     for name in arguments.cells:
         try:
-            layout = read_gds(arguments.gds / f"{name}.gds")
+            path = arguments.gds / f"{name}.gds"
+            layout = read_gds(path)
             measured = measure_heads(layout, name)
-            heads += with_currents(name, measured, design_currents(name))
+            found_heads, found_cuts = with_currents(name, measured, design_currents(name))
+            heads += found_heads
+            cuts += found_cuts
+            if (arguments.gds / f"{name}.joins.json").is_file() or name in ROW_CELLS:
+                cuts += join_cuts(path, name)
         except HeadError as error:
             print(f"heads: {name}: {error}", file=sys.stderr)
             return 2
@@ -263,8 +329,12 @@ def main(argv: list[str] | None = None) -> int:
     failing = worst_first([head for head in heads if head.failing])
     for head in failing:
         print(head.line())
+    short = fullest_first([group for group in cuts if group.failing])
+    for group in short:
+        print(group.line())
     print(f"heads = {len(failing)} failing")
-    return 1 if failing else 0
+    print(f"cuts = {len(short)} failing")
+    return 1 if failing or short else 0
 
 
 if __name__ == "__main__":

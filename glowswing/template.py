@@ -136,13 +136,15 @@ def _rail(component: gf.Component, name: str, y: float, width: float, joins: lis
     )
 
 
-def record_join(component: gf.Component, net: str, x: tuple[float, float], current_ma: float | dict[str, float]) -> None:
+def record_join(component: gf.Component, net: str, x: tuple[float, float], current_ma: float | dict[str, float],
+                worst_ma: float = 0.0) -> None:
     """Note the nominal current that a join drawn over x = (left, right) carries into a supply rail, as
-    one figure or by static state, for the rail check. A substrate tie carries none."""
+    one figure or by static state, for the rail check, and the worst current that its cuts were sized
+    for, for the cut check. A substrate tie carries none."""
     if net not in ("VCC", "VEE"):
         raise ValueError(f"a rail join is on VCC or VEE, not {net}")
     joins = list(component.info["rail_joins"]) if "rail_joins" in component.info else []
-    joins.append({"net": net, "x": [round(x[0], 6), round(x[1], 6)], "ma": current_ma})
+    joins.append({"net": net, "x": [round(x[0], 6), round(x[1], 6)], "ma": current_ma, "worst_ma": worst_ma})
     component.info["rail_joins"] = joins
 
 
@@ -170,7 +172,7 @@ def upper_join(component: gf.Component, net: str, x: tuple[float, float], needed
     count = columns * len(JOIN_VIA2_Y)
     if count * tech.EM_VIA_MA < needed_ma - 1e-9:
         raise ValueError(f"{count} Via2 over x = {x[0]}..{x[1]} carry under {needed_ma:.2f} mA into the {net} rail")
-    record_join(component, net, x, current_ma)
+    record_join(component, net, x, current_ma, needed_ma)
     return count
 
 

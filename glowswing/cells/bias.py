@@ -210,7 +210,7 @@ def rail_drop(component: gf.Component, sites: int, x1: float, x2: float, start: 
     count = len(columns) * len(rows) + len(taken) * len(template.STITCH_VIA2_Y)
     if count * tech.EM_VIA_MA < needed_ma - primitives.TOLERANCE:
         raise ValueError(f"{count} Via2 over x = {left}..{right} carry under {needed_ma:.2f} mA into the rail")
-    template.record_join(component, net, (drop.x1, drop.x2), nominal_ma)
+    template.record_join(component, net, (drop.x1, drop.x2), nominal_ma, needed_ma)
     return drop
 
 

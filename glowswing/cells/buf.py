@@ -144,7 +144,7 @@ def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: floa
     edge_tie = q3.tie_right
     connect_rail(component, sites, edge_tie.x1, edge_tie.x2, 0.0)
     for tie in (q4.tie_left, q3.tie_right):
-        template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0)
+        template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0, 0.0)
 
     # RE into the VEE rail's Metal3
     rect(component, tech.METAL2, Box(re_ends.bottom.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, re_ends.bottom.x2, re_ends.bottom.y2))

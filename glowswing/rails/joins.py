@@ -18,12 +18,15 @@ SPAN_TOLERANCE = 5
 
 @dataclass(frozen=True)
 class Join:
-    """Cuts (or a Metal1 piece) that carry current into one rail layer, and that current in mA at the
-    cell's nominal current, by static state."""
+    """Cuts (or a Metal1 piece, whose centre stands for its cuts) that carry current into one rail
+    layer, that current in mA at the cell's nominal current by static state, and the worst current
+    that the generator sized the cuts for."""
     layer: str
     cuts: tuple[int, ...]
     ma: dict[str, float] = field(default_factory=dict)
     bar: tuple[int, int, int, int] | None = None
+    worst_ma: float | None = None
+    piece: bool = False
 
 
 @dataclass
@@ -77,8 +80,8 @@ def read_cell(path: Path, name: str) -> CellView:
     return view
 
 
-def read_records(path: Path, name: str) -> dict[str, list[tuple[int, int, dict[str, float]]]]:
-    """The recorded joins of a cell by net, as (left, right, current by state) in nm and mA."""
+def read_records(path: Path, name: str) -> dict[str, list[tuple[int, int, dict[str, float], float | None]]]:
+    """The recorded joins of a cell by net, as (left, right, current by state, worst current) in nm and mA."""
     if not path.is_file():
         raise RailError(f"no {path}, which the cell's build writes beside its GDS")
     try:
@@ -92,28 +95,31 @@ def read_records(path: Path, name: str) -> dict[str, list[tuple[int, int, dict[s
         try:
             net, (left, right), ma = entry["net"], entry["x"], entry["ma"]
             currents = {EVERY_STATE: float(ma)} if not isinstance(ma, dict) else {str(k): float(v) for k, v in ma.items()}
+            worst = float(entry["worst_ma"]) if "worst_ma" in entry else None
             valid = (net in NETS and left <= right and EVERY_STATE not in (ma if isinstance(ma, dict) else {})
-                     and all(math.isfinite(v) and v >= 0 for v in currents.values()))
+                     and all(math.isfinite(v) and v >= 0 for v in currents.values())
+                     and (worst is None or (math.isfinite(worst) and worst >= 0))
+                     and set(entry) <= {"net", "x", "ma", "worst_ma"})
         except (KeyError, TypeError, ValueError):
             valid = False
-        if not valid or len(entry) != 3:
+        if not valid:
             raise RailError(f"{path}: join {number} is garbled: {entry!r}")
-        records.setdefault(net, []).append((nm(left), nm(right), currents))
+        records.setdefault(net, []).append((nm(left), nm(right), currents, worst))
     return records
 
 
-def credit(found: RailJoins, records: list[tuple[int, int, dict[str, float]]], what: str) -> RailJoins:
+def credit(found: RailJoins, records: list[tuple[int, int, dict[str, float], float | None]], what: str) -> RailJoins:
     """Every join drawn must lie in exactly one recorded span, and every span must hold a join drawn.
     A span that holds several joins shares its current over them equally."""
     owners = []
     for join in found.joins:
-        holding = [k for k, (left, right, _) in enumerate(records)
+        holding = [k for k, (left, right, _, _) in enumerate(records)
                    if left - SPAN_TOLERANCE <= min(join.cuts) and max(join.cuts) <= right + SPAN_TOLERANCE]
         if len(holding) != 1:
             cuts = ", ".join(str(um(x)) for x in join.cuts)
             raise RailError(f"{what}: the join with cuts at x = {cuts} um lies in {len(holding)} recorded spans")
         owners.append(holding[0])
-    for k, (left, right, _) in enumerate(records):
+    for k, (left, right, _, _) in enumerate(records):
         if k not in owners:
             raise RailError(f"{what}: nothing joins the rail in the recorded span x = {um(left)} to {um(right)} um")
 
@@ -121,7 +127,9 @@ def credit(found: RailJoins, records: list[tuple[int, int, dict[str, float]]], w
     for join, k in zip(found.joins, owners):
         share = owners.count(k)
         bar = next((box for box in found.bars if box[0] < max(join.cuts) and min(join.cuts) < box[2]), None)
-        joins.append(replace(join, ma={state: ma / share for state, ma in records[k][2].items()}, bar=bar))
+        worst = records[k][3] / share if records[k][3] is not None else None
+        joins.append(replace(join, ma={state: ma / share for state, ma in records[k][2].items()}, bar=bar,
+                             worst_ma=worst))
     return replace(found, joins=joins)
 
 
@@ -129,7 +137,8 @@ def view_to_dict(view: CellView) -> dict:
     return {"cell": view.name, "width": view.width, "joins": {
         net: {"stitches": rail.stitches, "bars": [list(bar) for bar in rail.bars],
               "joins": [{"layer": join.layer, "cuts": list(join.cuts), "ma": join.ma,
-                         "bar": list(join.bar) if join.bar else None} for join in rail.joins]}
+                         "bar": list(join.bar) if join.bar else None, "worst_ma": join.worst_ma,
+                         "piece": join.piece} for join in rail.joins]}
         for net, rail in view.joins.items()}}
 
 
@@ -137,7 +146,8 @@ def view_from_dict(data: dict) -> CellView:
     try:
         joins = {net: RailJoins(
             [Join(join["layer"], tuple(join["cuts"]), {k: float(v) for k, v in join["ma"].items()},
-                  tuple(join["bar"]) if join["bar"] else None) for join in rail["joins"]],
+                  tuple(join["bar"]) if join["bar"] else None, join.get("worst_ma"), join.get("piece", False))
+             for join in rail["joins"]],
             [tuple(bar) for bar in rail["bars"]], list(rail["stitches"]))
             for net, rail in data["joins"].items()}
         view = CellView(data["cell"], int(data["width"]), joins)
@@ -206,7 +216,7 @@ def read_layout(path: Path, name: str) -> CellView:
         edge = y + inward * half1
         strip = db.Region(db.Box(0, min(edge, edge + inward * 5), width, max(edge, edge + inward * 5)))
         for piece in (metal1 & strip).each():
-            found.joins.append(Join("Metal1", (piece.bbox().center().x,)))
+            found.joins.append(Join("Metal1", (piece.bbox().center().x,), piece=True))
 
         # Metal2 from the core onto the rail, anything but a stitch's own pad. A drop with cuts into
         # both metals counts as a Metal1 join, the worse case for the stitches.

@@ -41,6 +41,8 @@ The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VB
 
 Every resistor is rppd, built from parallel strips of at least one square. Each strip carries its share of 1.2 times the nominal current within 1.2 mA/µm. Strip lengths come from the kit's model, R = 260 · l / (w + 0.012) + 70 / w (µm, Ω), which matches ngspice within 0.2 %.
 
+The head check (`make heads`, part of `make test`) reads the built GDS and holds the Metal1 of every strip head to 1 mA/µm of its strip's current, the Via1 on every head's Metal1 to 0.4 mA a cut of the current of the strips it gathers, and the cuts of every join to a rail to 0.4 mA a cut of the worst current that the generator recorded for the join. Two planted faults check it: a head's Metal1 moved into a neck, and one of the two Via1 over an RE head left out. It does not hold the contacts of a head, because the kit's rppd draws one 0.46 µm × 0.16 µm contact bar per head and the process specification rates contacts only as a count, nor the Via2 arrays on HBT terminals and wires, which the generators size as they draw them.
+
 ## Views
 
 | view | source | committed |
