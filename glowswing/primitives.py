@@ -1,11 +1,12 @@
 """Device primitives of the CML cells: HBTs, pairs, degenerated tails, loads and followers."""
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
 
 import gdsfactory as gf
 
-from glowswing import kit, tech
+from glowswing import kit, tech, vbe_table, worst_table
 
 NX_MAX = 10
 
@@ -196,8 +197,9 @@ class StripSet:
 
 
 def size_strips(r_ohm: float, current_ma: float, kind: str = "rppd", strips: int | None = None,
-                width_um: float | None = None) -> StripSet:
-    """Strips for r_ohm at a nominal current_ma, each checked at its share of the worst current."""
+                width_um: float | None = None, worst_ma: float | None = None) -> StripSet:
+    """Strips for r_ohm at a nominal current_ma, each checked at its share of the worst current: worst_ma
+    where the caller has it from simulation, and never less than 1.2 times nominal."""
     resistor_kind(kind)
     if not r_ohm > 0:
         raise ValueError(f"resistance must be positive, got {r_ohm} ohm")
@@ -207,12 +209,61 @@ def size_strips(r_ohm: float, current_ma: float, kind: str = "rppd", strips: int
         strips = strip_count(r_ohm, current_ma, kind)
     if not 1 <= strips <= MAX_STRIPS:
         raise ValueError(f"strips must be 1 to {MAX_STRIPS}, got {strips}")
-    share = current_ma * tech.WORST_CURRENT_FACTOR / strips
+    if worst_ma is not None and not worst_ma > 0:
+        raise ValueError(f"worst current must be positive, got {worst_ma} mA")
+    share = max(worst_ma or 0.0, current_ma * tech.WORST_CURRENT_FACTOR) / strips
     if width_um is None:
         width_um = strip_width(r_ohm * strips, share, kind)
     width_um = tech.snap(width_um)
     length = check_strip(r_ohm * strips, width_um, share, kind)
     return StripSet(kind, strips, width_um, length, share)
+
+
+def vbe(current_ma: float) -> float:
+    """VBE of one npn13G2 emitter at 25 C from the kit's model, between the table's points in log current."""
+    points = sorted(vbe_table.VBE_25C_V.items())
+    low, high = points[0][0], points[-1][0]
+    if not (isinstance(current_ma, (int, float)) and low <= current_ma <= high):
+        raise ValueError(f"VBE is tabled from {low} to {high} mA, not at {current_ma!r} mA")
+    for (i0, v0), (i1, v1) in zip(points, points[1:]):
+        if current_ma <= i1:
+            return v0 + (v1 - v0) * math.log(current_ma / i0) / math.log(i1 / i0)
+    raise ValueError(f"VBE table does not cover {current_ma} mA")
+
+
+def simulated_worst(table: dict, key: tuple, current_ma: float, nominal: Callable[[tuple], float],
+                    per_device: Callable[[tuple], float]) -> float:
+    """Worst current of a parameter set from its simulation. A set not simulated yet takes the share of
+    nominal that the simulated set nearest to it in current per device reached. Never under 1.2 times
+    nominal."""
+    if key in table:
+        worst = table[key]
+    else:
+        nearest = min(table, key=lambda entry: abs(math.log(per_device(entry) / per_device(key))))
+        worst = current_ma * table[nearest] / nominal(nearest)
+    return max(worst, current_ma * tech.WORST_CURRENT_FACTOR)
+
+
+def tail_worst_ma(nx: int, current_ma: float) -> float:
+    """Worst current of a tail of nx emitters drawn for current_ma, keyed (Nx, mA)."""
+    return simulated_worst(worst_table.TAIL_MA, (nx, current_ma), current_ma,
+                           lambda entry: entry[1], lambda entry: entry[1] / entry[0])
+
+
+def follower_worst_ma(current_ma: float, swing_mv: float) -> float:
+    """Worst pull-down current of a clock follower drawn for current_ma, keyed (mA, swing mV)."""
+    return simulated_worst(worst_table.FOLLOWER_MA, (current_ma, swing_mv), current_ma,
+                           lambda entry: entry[0], lambda entry: entry[0])
+
+
+def pulldown_ohm(current_ma: float, base_v: float) -> float:
+    """Pull-down of an emitter follower whose base sits at base_v, for current_ma at 25 C."""
+    if not current_ma > 0:
+        raise ValueError(f"follower current {current_ma!r} must be positive")
+    ohm = (base_v - vbe(current_ma)) / (current_ma * 1e-3)
+    if not ohm > 0:
+        raise ValueError(f"a follower with its base at {base_v} V leaves no drop for its pull-down")
+    return ohm
 
 
 def check_nx(nx: int) -> None:

@@ -18,9 +18,9 @@ def test_defaults_give_150_and_100_ohm():
 
 
 def test_re_follows_vbe_at_the_emitter_current():
-    # at 2 mA per emitter RE takes the whole 0.2 V, at 1 mA per emitter VT*ln(2) more
+    # at 2 mA per emitter RE takes the whole 0.2 V, at 1 mA per emitter the model's 38 mV of VBE more
     assert buf.buffer_values(nx=2, tail_ma=4.0)["re_ohm"] == pytest.approx(50.0)
-    expected = (0.2 + 0.025693 * math.log(2.0)) / 2e-3
+    expected = (0.2 + 0.90799 - 0.87001) / 2e-3
     assert buf.buffer_values(nx=2, tail_ma=2.0)["re_ohm"] == pytest.approx(expected)
 
 

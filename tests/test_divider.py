@@ -30,7 +30,8 @@ def test_divider_netlist_follows_the_point():
     assert sum("npn13G2" in line for line in lines) == 16
     assert resistance(lines, "XMRLP") == pytest.approx(140.0, rel=0.01)
     assert resistance(lines, "XSRLN") == pytest.approx(140.0, rel=0.01)
-    assert resistance(lines, "XMRE") == pytest.approx(77.7, rel=0.01)
+    # (VBE(2 mA) + 0.2 V - VBE(2.5 mA)) / 2.5 mA on the kit model's VBE table
+    assert resistance(lines, "XMRE") == pytest.approx(74.1, rel=0.01)
     assert resistance(lines, "XRF1") == pytest.approx(divider.follower_pulldown_ohm(1.0), rel=0.01)
     assert sorted(line for line in lines if line.startswith("CW")) == [
         "CWMQ MQ VEE 3f", "CWMQ_N MQ_N VEE 3f", "CWQ Q VEE 3f", "CWQ_N Q_N VEE 3f"]
@@ -206,7 +207,7 @@ def test_power_against_hand_sum(tmp_path):
     # two tails at the bias cell's 2.09 mA for a 2 mA tail, and two 1 mA followers, from 3.0 V
     point = Point(tail_ma=2.0, swing_mv=300.0, bias="vbe")
     run = divider.run_rate(point, "typ", 40.0, tmp_path)
-    follower_ma = (3.0 - divider.LEVEL_SWING_V / 2 - divider.buf.vbe(1.0)) / divider.follower_pulldown_ohm(1.0) * 1e3
+    follower_ma = (3.0 - divider.LEVEL_SWING_V / 2 - divider.primitives.vbe(1.0)) / divider.follower_pulldown_ohm(1.0) * 1e3
     assert run.power_mw == pytest.approx(3.0 * (2 * 2.09 + 2 * follower_ma), rel=0.03)
 
 

@@ -13,7 +13,6 @@ SWING_MIN_MV = 250.0
 ICMAX_PER_EMITTER_MA = 3.5
 TAIL_HEADROOM_V = 0.2
 REFERENCE_TAIL_MA = 2.0
-THERMAL_VOLTAGE_25C = 0.025693
 
 LOAD_STRIPS = 5
 
@@ -27,25 +26,20 @@ VIA_SPACE = 0.22
 NARROW_ENCLOSURE = 0.01
 
 
-def vbe(current_ma: float) -> float:
-    """VBE of one npn13G2 emitter at 25 C, scaled from the 2 mA figure."""
-    return tech.VBE_V[(25, REFERENCE_TAIL_MA)] + THERMAL_VOLTAGE_25C * math.log(current_ma / REFERENCE_TAIL_MA)
-
-
 def buffer_values(nx: int = 1, tail_ma: float = 2.0, swing_mv: float = 300.0) -> dict[str, float]:
     """Load and degeneration of a buffer, checked against the design limits."""
     primitives.check_nx(nx)
     if not tail_ma > 0:
         raise ValueError(f"tail_ma must be positive, got {tail_ma}")
-    per_emitter = tail_ma * tech.WORST_CURRENT_FACTOR / nx
+    per_emitter = primitives.tail_worst_ma(nx, tail_ma) / nx
     if per_emitter > ICMAX_PER_EMITTER_MA:
         raise ValueError(
             f"tail_ma {tail_ma} at nx {nx} puts {per_emitter:.2f} mA worst case through each emitter, "
             f"over the {ICMAX_PER_EMITTER_MA} mA limit")
     if not SWING_MIN_MV <= swing_mv <= SWING_MAX_MV:
         raise ValueError(f"swing_mv {swing_mv} is outside {SWING_MIN_MV} to {SWING_MAX_MV} mV")
-    vb = vbe(REFERENCE_TAIL_MA) + TAIL_HEADROOM_V
-    re_ohm = (vb - vbe(tail_ma / nx)) / (tail_ma * 1e-3)
+    vb = primitives.vbe(REFERENCE_TAIL_MA) + TAIL_HEADROOM_V
+    re_ohm = (vb - primitives.vbe(tail_ma / nx)) / (tail_ma * 1e-3)
     if not re_ohm > 0:
         raise ValueError(f"tail_ma {tail_ma} at nx {nx} leaves no drop for RE")
     return {"rl_ohm": swing_mv / tail_ma, "re_ohm": re_ohm}
@@ -79,9 +73,9 @@ def cml_buf(nx: int = 1, tail_ma: float = 2.0, swing_mv: float = 300.0) -> gf.Co
 
 def draw_buffer(component: gf.Component, nx: int, tail_ma: float, swing_mv: float) -> gf.Component:
     values = buffer_values(nx, tail_ma, swing_mv)
-    load = primitives.size_strips(values["rl_ohm"], tail_ma, "rppd", LOAD_STRIPS)
-    degeneration = primitives.size_strips(values["re_ohm"], tail_ma, "rppd")
-    worst = tail_ma * tech.WORST_CURRENT_FACTOR
+    worst = primitives.tail_worst_ma(nx, tail_ma)
+    load = primitives.size_strips(values["rl_ohm"], tail_ma, "rppd", LOAD_STRIPS, worst_ma=worst)
+    degeneration = primitives.size_strips(values["re_ohm"], tail_ma, "rppd", worst_ma=worst)
 
     column = primitives.hbt_width(nx)
     sites = 2 * math.ceil(column / template.SITE_WIDTH)
