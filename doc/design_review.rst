@@ -189,7 +189,7 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - VBE(I) scaled from the 2 mA figure by a logarithm runs a 1 mA stage 15 % high, and a follower's pull-down follows VCC and the resistor corner.
      - serious
      - VBE(I) from the kit's model, every strip sized from its simulated worst current, and the stage's swing chosen again.
-     - Open. It comes with the redrawn cells in the second half of step 4 (plan:rails:template in ``signoff/pending``).
+     - ``tests/test_parameter_sets.py``: the generators take VBE(I) from a table of the kit's model and size every strip from the worst current of its parameter set on ``cml_bias_1``, and each set (2 mA, 2.25 mA and 1 mA tails, 0.75 mA follower pull-downs) is simulated on ``cml_bias_1`` and held within 3 % of its nominal share of the buffer's tail. The 1 mA stage with the logarithm's RE runs 9.9 % high against the buffer's tail in the same test. The stage's swing is chosen again with the divider in step 6, and the divider study's figures predate the table (plan:study:model_vbe).
    * - 27
      - Two latches side by side need about 34 µm of route on each latch node and the follower nodes span both latches, which the study's 3 fF per node did not carry.
      - moderate

@@ -31,7 +31,16 @@ Every tail and load current reaches its rail on the cell's own Metal2 (crossing 
 
 The pair Q1 and Q2 switches the tail into one of two loads of 150 Ω (five 750 Ω rppd strips each). The pins of each pair stand two free tracks apart about the centre line (A and Y_N on track 12, A_N and Y on track 15), which took the typical delay at fan-out of one from 2.56 ps to 2.46 ps and the slow one from 3.41 ps to 3.29 ps (sign-off runs at commits b6265b1 and c537358). Between the pair's emitters and the tail Q4 sits a diode-connected HBT Q3. It drops the tail's collector by one VBE, because with both inputs at the VCC level the tail would otherwise see 2.1 V across it at 3.15 V and 125 °C, over the 1.6 V limit. The tail's RE is 100 Ω, four 400 Ω strips.
 
-The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB − VBE(I/Nx))/I, where VB = VBE(2 mA) + 0.2 V is the rail that every cell shares. Deriving RE from the rail keeps a wider tail at its current: with Nx = 2 a fixed 0.2 V/I would give 2.31 mA instead of 2 mA. The generator refuses a swing outside 250 mV to 380 mV, a current that breaks ICMAX, and any set whose devices do not fit the 28-site frame. Only the default set (Nx = 1, 2 mA, 300 mV) is drawn and signed off today.
+The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB − VBE(I/Nx))/I, where VB = VBE(2 mA) + 0.2 V is the rail that every cell shares. VBE(I) comes from a table of the kit's model (`glowswing/vbe_table.py`, written by `python -m benches.vbe_table`), 0.870 V at 1 mA and 0.908 V at 2 mA, not from a logarithm off the 2 mA figure, which put a 1 mA tail 10 % high. Every strip is sized for the worst current that simulation gives its parameter set on `cml_bias_1` (`glowswing/worst_table.py`, written by `python -m benches.parameter_sets --write`), and never for less than 1.2 times nominal. A set not simulated yet takes the share of the nearest simulated one.
+
+| parameter set | typical, 3.0 V, 25 °C | against the buffer's tail | worst, bcs resistors, 3.15 V, 125 °C |
+|---|---|---|---|
+| buffer tail, 2 mA | 2.083 mA | | 2.394 mA |
+| latch tail, 2.25 mA | 2.327 mA | 1.117 (1.125) | 2.668 mA |
+| output stage, 1 mA | 1.065 mA | 0.511 (0.500) | 1.244 mA |
+| clock follower pull-down, 0.75 mA | 0.748 mA | | 0.907 mA |
+
+The bias cell sets its tails 4 % high at the typical corner, so each tail is held to its nominal share of the buffer's own tail on the same VB, within 3 % (`tests/test_parameter_sets.py`, figures from `python -m benches.parameter_sets` at commit 6e78d3a). The stage and the follower reach more than 1.2 times nominal at worst, so their strips are sized for 1.244 and 1.209 times. The buffer's strips are unchanged. Deriving RE from the rail keeps a wider tail at its current: with Nx = 2 a fixed 0.2 V/I would give 2.31 mA instead of 2 mA. The generator refuses a swing outside 250 mV to 380 mV, a current that breaks ICMAX, and any set whose devices do not fit the 28-site frame. Only the default set (Nx = 1, 2 mA, 300 mV) is drawn and signed off today.
 
 ### cml_bias_1
 
