@@ -181,3 +181,34 @@ def test_fill_cells_hold_rails_only(tmp_path, name, sites):
     stitches = {tech.VIA1, tech.METAL2, tech.VIA2} if template.stitch_x(sites) else set()
     assert drawn == rails | stitches
 
+
+
+# joins of tail and load currents into the rail's Metal3
+
+@pytest.mark.parametrize("needed, refused", [(1.6, False), (1.605, True)])
+def test_upper_join_just_past_its_current(needed, refused):
+    # 1.0 um holds two columns, (1.0 - 0.1 - 0.19) / 0.41 + 1, in two rows
+    component = gf.Component()
+    if refused:
+        with pytest.raises(ValueError, match="carry under"):
+            template.upper_join(component, "VEE", (2.0, 3.0), needed, 2.0)
+    else:
+        assert template.upper_join(component, "VEE", (2.0, 3.0), needed, 2.0) == 4
+        assert {box[1] for box in boxes(component, tech.VIA2)} == {0.575, 0.985}
+        assert component.info["rail_joins"] == [{"net": "VEE", "x": [2.0, 3.0], "ma": 2.0, "worst_ma": needed}]
+
+
+@pytest.mark.parametrize("net, y", [("VEE", 0.165), ("VCC", 22.325)])
+def test_frame_leaves_out_a_stitch_that_a_current_join_meets(net, y):
+    component = gf.Component()
+    template.upper_join(component, net, (2.5, 3.5), 1.0, {"A": 1.0})
+    template.record_join(component, net, (4.4, 4.7), 0.0)
+    template.frame(component, 16)
+    stitches = sorted(box[0] for box in boxes(component, tech.VIA1) if box[1] == y)
+    # the stitch at 2.64 um meets the current join and goes, the one at 4.56 um stays beside a tie
+    assert stitches == [0.625, 4.465, 6.385]
+
+
+def test_join_on_another_net_is_refused():
+    with pytest.raises(ValueError, match="VCC or VEE"):
+        template.record_join(gf.Component(), "VB", (1.0, 2.0), 1.0)
