@@ -164,7 +164,7 @@ These findings came from a reading of steps 2 to 4 of the plan, with a mock Open
 Review of the rail rebuild and of the latch, flip-flop and divider
 ------------------------------------------------------------------
 
-These findings came from a reading of steps 4 to 6 with the project's benches and ladder at schematic level. Finding 25 is covered now. The others concern cells that later steps draw, and stay open until then.
+These findings came from a reading of steps 4 to 6 with the project's benches and ladder at schematic level. Findings 25 and 26 are covered now. Findings 24 and 27 concern cells that later steps draw, and stay open until then.
 
 .. list-table::
    :header-rows: 1
