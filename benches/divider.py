@@ -102,7 +102,7 @@ def strips(name: str, plus: str, minus: str, r_ohm: float, current_ma: float) ->
 
 def follower_pulldown_ohm(follower_ma: float) -> float:
     """Pull-down of a clock follower whose base sits at the middle of the CML levels, 3.0 V, 25 C."""
-    return (NOMINAL_VDD - LEVEL_SWING_V / 2 - primitives.vbe(follower_ma)) / (follower_ma * 1e-3)
+    return primitives.pulldown_ohm(follower_ma, NOMINAL_VDD - LEVEL_SWING_V / 2)
 
 
 def latch_lines(prefix: str, d: str, d_n: str, ck: str, ck_n: str, q: str, q_n: str, point: Point,

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches import bias_startup
+from benches.divider import strips
 from glowswing import ngspice, primitives
 from glowswing.cells import buf
 
@@ -47,13 +48,6 @@ TAILS = (
     Tail("stage", 1, 1.0, 320.0),
 )
 FOLLOWERS = (Follower("clock", 0.75, 350.0),)
-
-
-def strips(name: str, plus: str, minus: str, r_ohm: float, current_ma: float) -> list[str]:
-    """rppd strips as the generators size them, in the CDL form of the cells."""
-    sizing = primitives.size_strips(r_ohm, current_ma, "rppd")
-    return [f"x{name}{k + 1} {plus} {minus} VEE rppd w={sizing.width_um:g}e-6 l={sizing.length_um:g}e-6 m=1 b=0"
-            for k in range(sizing.strips)]
 
 
 def deck(tails: tuple[Tail, ...] = TAILS, followers: tuple[Follower, ...] = FOLLOWERS,

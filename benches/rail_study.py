@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from glowswing import template
+from glowswing import floorplan, template
 from glowswing.rails import RailError, nm, um
 from glowswing.rails import joins as cell_joins
 from glowswing.rails.ladder import EVERY_STATE, Layer, Link, Rail, judge, worst_totals
@@ -210,16 +210,10 @@ def judged(rail: Rail, span: tuple[int, int]):
 def run(case: Case, gds: Path) -> Result:
     build = BUILDS[case.build]
     view, current_ma = load_view(case.load, gds, build)
-    worst = None
-    for net in NET_OF_LOAD:
-        rail, span = facing_rows(build, view, current_ma, net, nm(case.pitch_um), nm(case.offset_um))
-        found = judged(rail, span)
-        if worst is None or found[0].value > worst[0].value:
-            worst = found
-        worst = worst if worst[1].value >= found[1].value else (worst[0], found[1], worst[2])
-        worst = worst if worst[2].value >= found[2].value else (worst[0], worst[1], found[2])
-    return Result(case, worst[0].value, worst[0].where, worst[1].value, worst[1].where, worst[2].value,
-                  join_cut_ma(view, current_ma))
+    found = [judged(*facing_rows(build, view, current_ma, net, nm(case.pitch_um), nm(case.offset_um)))
+             for net in NET_OF_LOAD]
+    density, cut, total = (max((each[k] for each in found), key=lambda worst: worst.value) for k in range(3))
+    return Result(case, density.value, density.where, cut.value, cut.where, total.value, join_cut_ma(view, current_ma))
 
 
 def join_cut_ma(view: cell_joins.CellView, current_ma: float) -> float:
@@ -239,8 +233,9 @@ LOADS = ("cml_buf_1", "cml_buf_1_lifted", "cml_latch_1", "cml_dff_1", "cml_div2_
 PICKED_BUILD = "metal3_3p4"
 PICKED_PITCH_UM = 13.44
 
-# cml_buf_1 at 1.2 times the typical Liberty's 6232 uW at 3 V, as the block's rail check takes it
-BUFFER_MA = 1.2 * 6232e-3 / 3.0
+# cml_buf_1 at 1.2 times its current in the committed typical Liberty, as the block's rail check takes it
+LIBERTY = Path(__file__).resolve().parents[1] / "lib" / "glowswing_cml_typ_3p00V_25C.lib"
+BUFFER_MA = floorplan.worst_currents_ma(LIBERTY)["cml_buf_1"]
 
 
 def load_view(load: str, gds: Path, build: Build) -> tuple[cell_joins.CellView, float]:
