@@ -708,6 +708,9 @@ def test_block_rail_rows(block_figures, figure):
 
 FROZEN = ROOT / "tests" / "fixtures" / "rails" / "block_d365c0e"
 
+# the rail that block was drawn on, 1.0 um Metal1 under 2.0 um Metal3
+FROZEN_LAYERS = [ladder.Layer("Metal1", 1000), ladder.Layer("Metal3", 2000)]
+
 
 def frozen_block():
     design = placed.read_def(FROZEN / "cml_clkdiv.def")
@@ -721,12 +724,13 @@ def test_block_before_the_rule_fails_it():
     """The block of commit d365c0e read 3.59 mA beside the VCC strap at x = 53.28 um, under the 2.6 mA
     total of the first rule. The per-layer rule fails it, both beside that strap and in the worst piece."""
     design, instances, views = frozen_block()
-    found = {name: value for name, value, _ in rails_block.ladder_figures(design, instances, views)}
+    found = {name: value for name, value, _ in rails_block.ladder_figures(design, instances, views, FROZEN_LAYERS)}
     print({name: round(value, 3) for name, value in found.items()})
     faults = rails_block.judge(found, rails_block.spec_limits(CONFIG))
     assert any(fault.startswith("rail_density_pct") for fault in faults), faults
 
-    net, y, rail = next(rail for rail in rails_block.build_rails(design, instances, views) if rail[1] == 45360)
+    net, y, rail = next(rail for rail in rails_block.build_rails(design, instances, views, FROZEN_LAYERS)
+                        if rail[1] == 45360)
     beside = ladder.density(rail, within=(53280, 53280 + 2400))
     print(beside.where)
     assert net == "VCC" and beside.value > 100

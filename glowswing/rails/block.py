@@ -17,7 +17,7 @@ from glowswing.rails.placed import ORIENTATIONS, Component, Design, rail_nets, r
 from glowswing.rails.reports import (Instance, check_instances, check_terminals, read_instances, read_segments,
                                      read_voltages, worst_drop, worst_segment)
 
-# the rail of the first build: Metal1 under Metal3, one Via1 and one Via2 in series at every stitch
+# the template's rail: Metal1 under Metal3, one Via1 and one Via2 in series at every stitch
 LAYERS = [Layer("Metal1", nm(template.RAIL_METAL1_WIDTH)), Layer("Metal3", nm(template.RAIL_METAL3_WIDTH))]
 STITCH = {"lower": "Metal1", "upper": "Metal3", "cuts": 1, "levels": 2}
 
@@ -59,11 +59,11 @@ def placed_box(component: Component, view: CellView, box: tuple[int, int, int, i
     return (component.x + left, component.y + bottom, component.x + right, component.y + top)
 
 
-def build_rails(design: Design, instances: dict[str, Instance],
-                views: dict[str, CellView]) -> list[tuple[str, int, Rail]]:
+def build_rails(design: Design, instances: dict[str, Instance], views: dict[str, CellView],
+                layers: list[Layer] = LAYERS) -> list[tuple[str, int, Rail]]:
     """Every rail of the block as (net, y, ladder), from the bottom up."""
     nets = rail_nets(design.rows)
-    rails = {y: Rail(list(LAYERS), {layer.name: [] for layer in LAYERS}, name=f"{net} rail at y = {um(y)} um")
+    rails = {y: Rail(list(layers), {layer.name: [] for layer in layers}, name=f"{net} rail at y = {um(y)} um")
              for y, net in nets.items()}
 
     # followpins and other Metal3 along a rail
@@ -90,7 +90,7 @@ def build_rails(design: Design, instances: dict[str, Instance],
             if nets.get(y) != net:
                 raise RailError(f"{name} puts its {net} on a row boundary that carries {nets.get(y, 'no rail')}")
             rail, joins = rails[y], view.joins[net]
-            for layer in LAYERS:
+            for layer in layers:
                 rail.spans[layer.name].append((component.x, component.x + view.width))
             rail.links += [Link(placed(x), owner=name, **STITCH) for x in joins.stitches]
 
@@ -145,9 +145,9 @@ def figures(block: Path, gds: Path) -> list[tuple[str, float, str]]:
     ]
 
 
-def ladder_figures(design: Design, instances: dict[str, Instance],
-                   views: dict[str, CellView]) -> list[tuple[str, float, str]]:
-    rails = [rail for _, _, rail in build_rails(design, instances, views)]
+def ladder_figures(design: Design, instances: dict[str, Instance], views: dict[str, CellView],
+                   layers: list[Layer] = LAYERS) -> list[tuple[str, float, str]]:
+    rails = [rail for _, _, rail in build_rails(design, instances, views, layers)]
     judged = [judge_rail(rail) for rail in rails]
     for rail, (pieces, cuts) in zip(rails, judged):
         if pieces is None or cuts is None:
