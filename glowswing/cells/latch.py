@@ -1,0 +1,463 @@
+"""Series-gated CML latch and the flip-flop of two latches on one pair of clock followers."""
+
+import math
+from dataclasses import dataclass
+
+import gdsfactory as gf
+
+from glowswing import primitives, tech, template
+from glowswing.cells import buf
+from glowswing.primitives import Box, HbtTerminals, StripEnds, StripSet, rect
+
+# the clock followers put the clock pair one VBE under the data level, seen from the middle of the swing
+LEVEL_SWING_V = 0.3
+NOMINAL_VCC_V = 3.0
+
+# heights in um from the bottom edge, as in the buffer
+LOWER_TIER_BOTTOM = buf.LOWER_TIER_BOTTOM
+RE_BODY_Y = buf.RE_BODY_Y
+LOAD_BODY_TOP = buf.LOAD_BODY_TOP
+DEVICE_HEIGHT = buf.DEVICE_HEIGHT
+WIRE_SPACE = buf.WIRE_SPACE
+NARROW_ENCLOSURE = buf.NARROW_ENCLOSURE
+
+# Metal3 tracks of the latch nodes above the upper tier, one per node, and of the clock
+# follower nodes under the lower tier's bases
+NODE_TRACK_Y = (16.10, 16.64, 17.18, 17.72)
+CLOCK_TRACK_Y = {"upper": 5.06, "lower": 4.50}
+TRACK_WIDTH = 0.3
+
+# base taps beside a device, and the input routes under the lower tier
+TAP_OFFSET = 1.2
+TAP_WIDTH = 0.3
+CLOCK_ROUTE_Y = {"metal3": 2.8, "metal2": 2.2}
+
+# the pull-downs stand in a column of their own between the followers
+GAP_SITES = 8
+PULLDOWN_BODY_Y = 2.37
+PULLDOWN_GAP = 0.9
+
+LOAD_STRIPS = 3
+
+# a follower's collector climbs to VCC beside the data pair's load, clear of its bars
+VCC_LEG_WIDTH = 0.95
+VCC_LEG_SPACE = 0.3
+
+
+@dataclass(frozen=True)
+class LatchValues:
+    rl_ohm: float
+    re_ohm: float
+    pulldown_ohm: float
+    tail_worst_ma: float
+    follower_worst_ma: float
+
+
+def latch_values(nx: int = 1, tail_ma: float = 2.25, swing_mv: float = 350.0,
+                 follower_ma: float = 0.75) -> LatchValues:
+    """Loads, degeneration and follower pull-downs of a latch, checked against the design limits."""
+    values = buf.buffer_values(nx, tail_ma, swing_mv)
+    if not follower_ma > 0:
+        raise ValueError(f"follower_ma must be positive, got {follower_ma}")
+    follower_worst = primitives.follower_worst_ma(follower_ma, swing_mv)
+    if follower_worst > buf.ICMAX_PER_EMITTER_MA:
+        raise ValueError(f"follower_ma {follower_ma} puts {follower_worst:.2f} mA worst case through one emitter")
+    pulldown = primitives.pulldown_ohm(follower_ma, NOMINAL_VCC_V - LEVEL_SWING_V / 2)
+    return LatchValues(values["rl_ohm"], values["re_ohm"], pulldown, primitives.tail_worst_ma(nx, tail_ma),
+                       follower_worst)
+
+
+@dataclass(frozen=True)
+class Sizing:
+    nx: int
+    tail_ma: float
+    follower_ma: float
+    values: LatchValues
+    load: StripSet
+    degeneration: StripSet
+    pulldown: StripSet
+
+    @property
+    def column(self) -> float:
+        return tech.snap(math.ceil(primitives.hbt_width(self.nx) / template.SITE_WIDTH) * template.SITE_WIDTH)
+
+
+def sizing(nx: int, tail_ma: float, swing_mv: float, follower_ma: float) -> Sizing:
+    values = latch_values(nx, tail_ma, swing_mv, follower_ma)
+    worst = values.tail_worst_ma
+    load = primitives.size_strips(values.rl_ohm, tail_ma, "rppd", LOAD_STRIPS, worst_ma=worst)
+    degeneration = primitives.size_strips(values.re_ohm, tail_ma, "rppd", worst_ma=worst)
+    pulldown = primitives.size_strips(values.pulldown_ohm, follower_ma, "rppd", 1, worst_ma=values.follower_worst_ma)
+    return Sizing(nx, tail_ma, follower_ma, values, load, degeneration, pulldown)
+
+
+@dataclass
+class Core:
+    """Terminals of one drawn latch that the cell wires up: data and clock bases, node tracks, follower."""
+    q1: HbtTerminals
+    q2: HbtTerminals
+    q5: HbtTerminals
+    q6: HbtTerminals
+    follower: HbtTerminals
+    n_track: Box
+    p_track: Box
+    columns: list[float]
+    ties: list[Box]
+    p_load: Box
+
+
+class Side:
+    """Columns of a latch laid out from x0 towards +x (sign 1) or, mirrored, towards -x (sign -1)."""
+
+    def __init__(self, x0: float, sign: int, column: float):
+        self.x0, self.sign, self.column = x0, sign, column
+
+    def centre(self, index: int) -> float:
+        return tech.snap(self.x0 + self.sign * (index * self.column + self.column / 2))
+
+    def box(self, xa: float, y1: float, xb: float, y2: float) -> Box:
+        return Box(min(xa, xb), min(y1, y2), max(xa, xb), max(y1, y2))
+
+
+def tiers(column: float) -> tuple[float, float]:
+    lower = tech.snap(LOWER_TIER_BOTTOM - primitives.DEVICE_BOTTOM_UM)
+    return lower, tech.snap(lower + DEVICE_HEIGHT)
+
+
+def track(level: int) -> tuple[float, float]:
+    y = NODE_TRACK_Y[level]
+    return y, tech.snap(y + TRACK_WIDTH)
+
+
+def via2_at(component: gf.Component, x1: float, x2: float, y: tuple[float, float]) -> None:
+    """A Via2 landing between a Metal2 wire and a Metal3 track over x1..x2."""
+    primitives.via_array(component, Box(x1, y[0], x2, y[1]), tech.VIA2, side_enclosure_um=0.055)
+
+
+def side_tap(component: gf.Component, device: HbtTerminals, sign: int) -> Box:
+    """Metal1 from a base out to one side and a Via1 there; returns the Metal2 landing."""
+    base = device.base
+    centre = base.center[0]
+    near = tech.snap(centre + sign * TAP_OFFSET)
+    far = tech.snap(near + sign * TAP_WIDTH)
+    landing = Box(min(near, far), base.y1, max(near, far), base.y2)
+    rect(component, tech.METAL1, Box(min(centre, far), base.y1, max(centre, far), base.y2))
+    primitives.via1_array(component, landing, side_enclosure_um=NARROW_ENCLOSURE)
+    return landing
+
+
+def tongue_tap(component: gf.Component, device: HbtTerminals, bottom: float) -> Box:
+    """Metal1 from a base straight down to bottom and a Via1 there; returns the Metal2 landing."""
+    base = device.base
+    centre = base.center[0]
+    rect(component, tech.METAL1, Box(centre - 0.25, bottom, centre + 0.25, base.y1))
+    landing = Box(centre - 0.25, bottom, centre + 0.25, tech.snap(bottom + 0.4))
+    primitives.via1_array(component, landing)
+    return landing
+
+
+def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[int, int],
+              states: tuple[str, str]) -> Core:
+    """One latch: hold pair, hold pair's partner, data pair over tail, clock pair and a follower slot.
+
+    Columns from the side's start: Q3 over Q7, Q4 over Q6, Q1 over Q5, Q2 over the follower. The two
+    latch nodes take the Metal3 tracks at levels; states name the rail states in which the Q_N and
+    the Q load carry the tail.
+    """
+    nx = size.nx
+    worst = size.values.tail_worst_ma
+    lower_y, upper_y = tiers(size.column)
+    x = [side.centre(index) for index in range(4)]
+    s = side.sign
+
+    # devices
+    q3 = primitives.add_hbt(component, x[0], upper_y, nx)
+    q4 = primitives.add_hbt(component, x[1], upper_y, nx)
+    q1 = primitives.add_hbt(component, x[2], upper_y, nx)
+    q2 = primitives.add_hbt(component, x[3], upper_y, nx)
+    q7 = primitives.add_hbt(component, x[0], lower_y, nx)
+    q6 = primitives.add_hbt(component, x[1], lower_y, nx)
+    q5 = primitives.add_hbt(component, x[2], lower_y, nx)
+    follower = primitives.add_hbt(component, x[3], lower_y, nx)
+    upper = [q3, q4, q1, q2]
+    lower = [q7, q6, q5, follower]
+
+    # substrate ties joined across both tiers and all four columns
+    for bottom, top in zip(lower, upper):
+        for name in ("tie_left", "tie_right"):
+            low, high = getattr(bottom, name), getattr(top, name)
+            rect(component, tech.METAL1, Box(low.x1, low.y2, low.x2, high.y1))
+    ordered = sorted(zip(lower, upper), key=lambda pair: pair[0].base.center[0])
+    for (left, left_top), (right, _) in zip(ordered, ordered[1:]):
+        rect(component, tech.METAL1, Box(left.tie_right.x2, left.tie_right.y1, right.tie_left.x1, left_top.tie_left.y2))
+    for (left, _), (right, _) in zip(ordered, ordered[1:]):
+        rect(component, tech.PSD, Box(left.outline.x2, left.outline.y1, right.outline.x1, q3.outline.y2))
+    outer = q7.tie_left if s > 0 else q7.tie_right
+    inner = follower.tie_right if s > 0 else follower.tie_left
+
+    # RE under the tail, into the VEE rail's Metal3
+    degeneration = size.degeneration
+    re_span = (degeneration.strips - 1) * degeneration.pitch_um + degeneration.width_um
+    re_x = tech.snap(q7.emitter.center[0] - re_span / 2)
+    re_ends = primitives.add_strips(component, re_x, RE_BODY_Y, degeneration)
+    if re_ends.outline.y2 > LOWER_TIER_BOTTOM - primitives.PSD_SPACE_UM + 1e-9:
+        raise ValueError(f"RE of {size.values.re_ohm:.1f} ohm does not fit under the tail")
+    rect(component, tech.METAL2, Box(re_ends.bottom.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE,
+                                     re_ends.bottom.x2, re_ends.bottom.y2))
+    template.upper_join(component, "VEE", (re_ends.bottom.x1, re_ends.bottom.x2), worst, size.tail_ma)
+    rect(component, tech.METAL2, Box(q7.emitter.x1, re_ends.top.y1, q7.emitter.x2, q7.emitter.y1))
+
+    # tail base to VB through a Metal2 leg beside RE, on the side away from the cell edge
+    base = q7.base
+    if s > 0:
+        leg = tech.snap(re_ends.top.x2 + WIRE_SPACE)
+        via = tech.snap(leg - 1.0)
+        if via < q7.emitter.x2 + WIRE_SPACE:
+            raise ValueError("no room for the tail's base leg")
+        legs = (leg, leg + 0.3)
+        rect(component, tech.METAL1, Box(base.x2 - 0.1, base.y1, via + 0.3, base.y2))
+        landing = Box(via, base.y1, via + 0.3, base.y2)
+        rect(component, tech.METAL2, Box(via, base.y1, leg + 0.3, base.y2))
+    else:
+        leg = tech.snap(re_ends.top.x1 - WIRE_SPACE)
+        via = tech.snap(leg + 1.0)
+        if via > q7.emitter.x1 - WIRE_SPACE:
+            raise ValueError("no room for the tail's base leg")
+        legs = (leg - 0.3, leg)
+        rect(component, tech.METAL1, Box(via - 0.3, base.y1, base.x1 + 0.1, base.y2))
+        landing = Box(via - 0.3, base.y1, via, base.y2)
+        rect(component, tech.METAL2, Box(leg - 0.3, base.y1, via, base.y2))
+    primitives.via1_array(component, landing, side_enclosure_um=NARROW_ENCLOSURE)
+    vb_low, vb_high = template.VB_TRACK
+    rect(component, tech.METAL2, Box(legs[0], vb_low, legs[1], base.y2))
+    primitives.via1_array(component, Box(legs[0], vb_low, legs[1], vb_high))
+
+    # tail node: clock pair emitters and the tail's collector on Metal3
+    for terminal in (q7.collector, q6.emitter, q5.emitter):
+        primitives.via_array(component, terminal, tech.VIA2, worst)
+    rect(component, tech.METAL3, side.box(q7.collector.x1 if s > 0 else q7.collector.x2, q5.emitter.y1,
+                                          q5.emitter.x2 if s > 0 else q5.emitter.x1, q5.emitter.y2))
+    rect(component, tech.METAL3, Box(q7.collector.x1, q7.emitter.y1, q7.collector.x2, q7.collector.y2))
+
+    # clock pair collectors up to the emitters of the pairs they steer
+    for low, high in ((q6, q4), (q5, q1)):
+        rect(component, tech.METAL2, Box(low.collector.x1, low.collector.y2, low.collector.x2, high.emitter.y1))
+
+    # common emitters of the hold pair and of the data pair
+    for left, right in ((q3, q4), (q1, q2)):
+        primitives.via_array(component, left.emitter, tech.VIA2, worst)
+        primitives.via_array(component, right.emitter, tech.VIA2, worst)
+        rect(component, tech.METAL3, Box(min(left.emitter.x1, right.emitter.x1), left.emitter.y1,
+                                         max(left.emitter.x2, right.emitter.x2), left.emitter.y2))
+
+    # loads over the data pair, fed straight up from its collectors
+    load = size.load
+    load_span = (load.strips - 1) * load.pitch_um + load.width_um
+    load_y = tech.snap(LOAD_BODY_TOP - load.length_um)
+    ends: dict[str, StripEnds] = {}
+    for name, device in (("n", q1), ("p", q2)):
+        ends[name] = primitives.add_strips(component, tech.snap(device.collector.center[0] - load_span / 2), load_y, load)
+        if ends[name].outline.y1 < device.outline.y2 + primitives.PSD_SPACE_UM:
+            raise ValueError(f"loads of {size.values.rl_ohm:.1f} ohm do not fit above the pair")
+        rect(component, tech.METAL2, Box(device.collector.x1, device.collector.y2, device.collector.x2, ends[name].bottom.y1))
+    for name, state in zip(("n", "p"), states):
+        top = ends[name].top
+        rect(component, tech.METAL2, Box(top.x1, top.y1, top.x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE))
+        template.upper_join(component, "VCC", (top.x1, top.x2), worst, {state: size.tail_ma})
+
+    # latch nodes: Q_N on q3 and q1 collectors and q4's base, Q on q4 and q2 collectors and q3's base
+    n_track, p_track = track(levels[0]), track(levels[1])
+    for device, level in ((q3, n_track), (q4, p_track)):
+        rect(component, tech.METAL2, Box(device.collector.x1, device.collector.y2, device.collector.x2, level[1]))
+    for device, level in ((q3, n_track), (q4, p_track), (q1, n_track), (q2, p_track)):
+        via2_at(component, device.collector.x1, device.collector.x2, level)
+    taps = {}
+    for device, level in ((q4, n_track), (q3, p_track)):
+        landing = side_tap(component, device, s)
+        rect(component, tech.METAL2, Box(landing.x1, landing.y1, landing.x2, level[1]))
+        via2_at(component, landing.x1, landing.x2, level)
+        taps[id(device)] = landing
+    n_x = [q3.collector.x1, q3.collector.x2, q1.collector.x1, q1.collector.x2, taps[id(q4)].x1, taps[id(q4)].x2]
+    p_x = [q4.collector.x1, q4.collector.x2, q2.collector.x1, q2.collector.x2, taps[id(q3)].x1, taps[id(q3)].x2]
+    n_box = rect(component, tech.METAL3, Box(min(n_x), n_track[0], max(n_x), n_track[1]))
+    p_box = rect(component, tech.METAL3, Box(min(p_x), p_track[0], max(p_x), p_track[1]))
+    p_load = Box(min(ends["p"].bottom.x1, ends["p"].top.x1), ends["p"].bottom.y1,
+                 max(ends["p"].bottom.x2, ends["p"].top.x2), ends["p"].top.y2)
+    return Core(q1, q2, q5, q6, follower, n_box, p_box, x, [outer, inner], p_load)
+
+
+def tie_to_rail(component: gf.Component, sites: int, tie: Box) -> None:
+    """A substrate ring's corner dropped onto the VEE rail; ties carry no current."""
+    corner = Box(tie.x1, tie.y1, tie.x2, tie.y1 + 0.5)
+    primitives.via1_array(component, corner)
+    rect(component, tech.METAL2, Box(tie.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, tie.x2, corner.y2))
+    buf.connect_rail(component, sites, tie.x1, tie.x2, 0.0)
+    template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0, 0.0)
+
+
+def vcc_leg(component: gf.Component, device: HbtTerminals, x1: float, x2: float, size: Sizing) -> None:
+    """A follower's collector up to the VCC rail's Metal3 over x1..x2."""
+    collector = device.collector
+    rect(component, tech.METAL2, Box(min(x1, collector.x1), collector.y1, max(x2, collector.x2), collector.y2))
+    rect(component, tech.METAL2, Box(x1, collector.y1, x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE))
+    template.upper_join(component, "VCC", (x1, x2), size.values.follower_worst_ma, size.follower_ma)
+
+
+def follower_emitter(component: gf.Component, device: HbtTerminals, level: float) -> None:
+    """A follower's emitter down to its clock track on Metal3."""
+    primitives.via_array(component, device.emitter, tech.VIA2)
+    rect(component, tech.METAL3, Box(device.emitter.x1, level, device.emitter.x2, device.emitter.y2))
+
+
+def clock_tap(component: gf.Component, device: HbtTerminals, level: float, sign: int) -> float:
+    """A clock pair base down to its clock track: Metal1 tongue, Via1, a Metal2 step, Via2; returns x."""
+    landing = tongue_tap(component, device, level)
+    centre = landing.center[0]
+    far = tech.snap(centre + sign * 0.9)
+    rect(component, tech.METAL2, Box(min(landing.x1, far - 0.25), level, max(landing.x2, far + 0.25), landing.y2))
+    via2_at(component, far - 0.25, far + 0.25, (level, tech.snap(level + TRACK_WIDTH)))
+    return far
+
+
+def pulldown(component: gf.Component, x: float, size: Sizing, level: float) -> Box:
+    """A follower's pull-down strip standing on the VEE rail, its upper end brought down to its clock track."""
+    strip = size.pulldown
+    ends = primitives.add_strips(component, x, PULLDOWN_BODY_Y, strip)
+    rect(component, tech.METAL2, Box(ends.bottom.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE,
+                                     ends.bottom.x2, ends.bottom.y2))
+    template.upper_join(component, "VEE", (ends.bottom.x1, ends.bottom.x2), size.values.follower_worst_ma,
+                        size.follower_ma)
+    rect(component, tech.METAL2, Box(ends.top.x1, level, ends.top.x2, ends.top.y2))
+    via2_at(component, ends.top.x1, ends.top.x2, (level, tech.snap(level + TRACK_WIDTH)))
+    return ends.outline
+
+
+def input_pin(component: gf.Component, name: str, track_index: int, landing: Box) -> None:
+    """A pin on its track beside a base tap's landing, joined to it on Metal2."""
+    x = template.track_x(track_index)
+    half = template.METAL2_MIN_WIDTH / 2
+    rect(component, tech.METAL2, Box(min(landing.x1, x - half), landing.y1, max(landing.x2, x + half), landing.y2))
+    middle = landing.center[1]
+    template.signal_pin(component, name, track_index, (tech.snap(middle - 0.5), tech.snap(middle + 0.5)))
+
+
+def output_pin(component: gf.Component, name: str, track_index: int, level: Box) -> None:
+    """A pin on its track over a node's Metal3 track, joined by a Via2."""
+    x = template.track_x(track_index)
+    half = template.METAL2_MIN_WIDTH / 2
+    rect(component, tech.METAL3, Box(min(level.x1, x - 0.25), level.y1, max(level.x2, x + 0.25), level.y2))
+    via2_at(component, tech.snap(x - 0.15), tech.snap(x + 0.15), (level.y1, level.y2))
+    template.signal_pin(component, name, track_index, (tech.snap(level.y1 - 0.2), tech.snap(level.y2 + 0.3)))
+
+
+def check_width(component: gf.Component, width: float, what: str) -> None:
+    extent = component.dbbox()
+    if extent.left < -1e-9 or extent.right > width + 1e-9:
+        raise ValueError(f"{what} draws outside the cell's {width} um")
+
+
+@gf.cell
+def cml_latch(nx: int = 1, tail_ma: float = 2.25, swing_mv: float = 350.0, follower_ma: float = 0.75) -> gf.Component:
+    """CML latch with Nx emitters per switching HBT, a tail of tail_ma, a swing of swing_mv and clock
+    followers of follower_ma; Q follows D while CK is high."""
+    return draw_latch(gf.Component(), nx, tail_ma, swing_mv, follower_ma)
+
+
+def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float, follower_ma: float) -> gf.Component:
+    size = sizing(nx, tail_ma, swing_mv, follower_ma)
+    column = size.column
+    gap = GAP_SITES * template.SITE_WIDTH
+    width = tech.snap(5 * column + gap)
+    sites = template.sites_for(width)
+    centre = width / 2
+
+    # latch, then the pull-down column and the second follower
+    core = draw_core(component, size, Side(0.0, 1, column), (0, 1), ("Q", "Q_N"))
+    lower_y, _ = tiers(column)
+    f2_x = tech.snap(4 * column + gap + column / 2)
+    f2 = primitives.add_hbt(component, f2_x, lower_y, nx)
+    f1 = core.follower
+
+    # clock followers: F1 drives the data pair's clock, F2 the hold pair's
+    upper, lower = CLOCK_TRACK_Y["upper"], CLOCK_TRACK_Y["lower"]
+    follower_emitter(component, f1, upper)
+    follower_emitter(component, f2, lower)
+    vcc_x = tech.snap(core.p_load.x1 - VCC_LEG_SPACE)
+    vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
+    vcc_leg(component, f2, f2.collector.x1, f2.collector.x2, size)
+    gap_x = 4 * column
+    strip = size.pulldown
+    first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
+    second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
+    pulldown(component, first, size, upper)
+    pulldown(component, second, size, lower)
+    if (first - primitives.HEAD_WIDENING_UM - 0.1 < f1.outline.x2 + primitives.PSD_SPACE_UM
+            or second + strip.width_um + 0.2 > f2.outline.x1 - primitives.PSD_SPACE_UM):
+        raise ValueError("the pull-downs crowd the followers")
+
+    # clock pair bases onto the follower tracks
+    data_tap = clock_tap(component, core.q5, upper, 1)
+    hold_tap = clock_tap(component, core.q6, lower, 1)
+    track = tech.snap(upper + TRACK_WIDTH)
+    rect(component, tech.METAL3, Box(data_tap - 0.25, upper, first + strip.width_um + 0.1, track))
+    rect(component, tech.METAL3, Box(hold_tap - 0.25, lower, f2.emitter.x2, tech.snap(lower + TRACK_WIDTH)))
+
+    # ties of the latch and of F2 down to the VEE rail
+    for tie in (core.ties[0], f2.tie_right):
+        tie_to_rail(component, sites, tie)
+
+    # implant from the devices out to the cell edges
+    tier_box = Box(0.0, f2.outline.y1, width, core.q1.outline.y2)
+    rect(component, tech.PSD, Box(tier_box.x1, tier_box.y1, core.columns[0] + primitives.DEVICE_LEFT_UM, tier_box.y2))
+    rect(component, tech.PSD, Box(f2.outline.x2, f2.outline.y1, width, f2.outline.y2))
+
+    # frame
+    template.frame(component, sites)
+
+    # pins, each pair symmetric about the centre line
+    inner = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH - 0.5)
+    pairs = {"clock": (inner - 1, inner + 2)}
+    far = [index for index in range(sites)
+           if abs(template.track_x(index) - centre) > 6.0 and abs(template.track_x(index) - centre) < 6.6]
+    left_far = max(index for index in far if template.track_x(index) < centre)
+    pairs["data"] = (left_far, 2 * inner + 1 - left_far)
+
+    # data inputs from the data pair's bases
+    left, right = pairs["data"]
+    input_pin(component, "D", left, side_tap(component, core.q1, -1))
+    input_pin(component, "D_N", right, side_tap(component, core.q2, 1))
+
+    # outputs on the node tracks
+    output_pin(component, "Q_N", left, core.n_track)
+    output_pin(component, "Q", right, core.p_track)
+
+    # clock inputs under the lower tier
+    left, right = pairs["clock"]
+    ck_x, ck_n_x = template.track_x(left), template.track_x(right)
+    route = CLOCK_ROUTE_Y["metal3"]
+    f1_tap = tongue_tap(component, f1, CLOCK_TRACK_Y["lower"])
+    rect(component, tech.METAL2, Box(f1_tap.x1, route, f1_tap.x2, f1_tap.y2))
+    via2_at(component, f1_tap.x1, f1_tap.x2, (route, tech.snap(route + TRACK_WIDTH)))
+    rect(component, tech.METAL3, Box(ck_x - 0.25, route, f1_tap.x2, tech.snap(route + TRACK_WIDTH)))
+    via2_at(component, ck_x - 0.15, ck_x + 0.15, (route, tech.snap(route + TRACK_WIDTH)))
+    template.signal_pin(component, "CK", left, (tech.snap(route - 0.3), tech.snap(route + 0.6)))
+    route = CLOCK_ROUTE_Y["metal2"]
+    f2_tap = tongue_tap(component, f2, CLOCK_TRACK_Y["lower"])
+    rect(component, tech.METAL2, Box(f2_tap.x1, route, f2_tap.x2, f2_tap.y2))
+    rect(component, tech.METAL2, Box(ck_n_x - 0.1, route, f2_tap.x2, tech.snap(route + TRACK_WIDTH)))
+    template.signal_pin(component, "CK_N", right, (template.PIN_Y[0], tech.snap(template.PIN_Y[0] + 0.8)))
+
+    check_width(component, width, f"latch at nx {nx} and tail_ma {tail_ma}")
+    component.info["re_ohm"] = round(size.degeneration.r_ohm, 3)
+    component.info["rl_ohm"] = round(size.load.r_ohm, 3)
+    component.info["pulldown_ohm"] = round(size.pulldown.r_ohm, 3)
+    component.info["swing_mv"] = round(size.load.r_ohm * tail_ma, 1)
+    if size.load.r_ohm * tail_ma > buf.SWING_MAX_MV + 1e-9:
+        raise ValueError(f"drawn loads of {size.load.r_ohm:.1f} ohm give {size.load.r_ohm * tail_ma:.1f} mV")
+    return component
+
+
+@gf.cell
+def cml_latch_1() -> gf.Component:
+    """The library's latch: Nx = 1, 2.25 mA, 350 mV and 0.75 mA clock followers."""
+    return draw_latch(gf.Component(), nx=1, tail_ma=2.25, swing_mv=350.0, follower_ma=0.75)
