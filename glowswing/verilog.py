@@ -144,6 +144,8 @@ def read_table(timing: Group, kind: str) -> Table:
         flat = numbers(group.complex["values"])
     except KeyError as missing:
         raise LibertyError(f"{kind} of the arc from {timing.attributes.get('related_pin')} lacks {missing}") from None
+    if not index_1 or not index_2:
+        raise LibertyError(f"{kind} of the arc from {timing.attributes.get('related_pin')} has an empty index")
     if len(flat) != len(index_1) * len(index_2):
         raise LibertyError(f"{kind} holds {len(flat)} values for a {len(index_1)} x {len(index_2)} index")
     values = [flat[i * len(index_2):(i + 1) * len(index_2)] for i in range(len(index_1))]
@@ -160,7 +162,8 @@ def entry(delay: Table, transition: Table, load: float) -> float:
     The load point is the index_2 entry nearest that input's capacitance, and the
     slew point is the index_1 entry nearest the transition that the smallest
     input slew gives there. Both are picked by position in the index, never by
-    the size of the delay.
+    the size of the delay. For a clock arc the chain is a ripple one, each
+    output clocking the next cell, so its load is the clock pin's.
     """
     if delay.index_1 != transition.index_1 or delay.index_2 != transition.index_2:
         raise LibertyError("a delay table and its transition table have different indexes")
@@ -173,8 +176,9 @@ FUNCTION_WORD = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01()!'*&+|^])")
 OPERATORS = {"*": "&", "&": "&", "+": "|", "|": "|", "^": "^"}
 
 
-def expression(function: str, inputs: list[str]) -> str:
-    """A Liberty function as a Verilog expression."""
+def expression(function: str, inputs: list[str], states: dict[str, str] | None = None) -> str:
+    """A Liberty function as a Verilog expression, with each stored node spelt as states gives it."""
+    states = states or {}
     text = function.strip()
     words, position = [], 0
     while position < len(text):
@@ -220,11 +224,115 @@ def expression(function: str, inputs: list[str]) -> str:
             parts.append({"0": "1'b0", "1": "1'b1"}.get(word, word))
         elif word in inputs:
             parts.append(word)
+        elif word in states:
+            parts.append(states[word])
         else:
             raise LibertyError(f"function {function!r} names {word}, which is no input")
     if "(" in parts:
         raise LibertyError(f"function {function!r} leaves a bracket open")
     return level(parts)
+
+
+EDGES = {"rising": "posedge", "falling": "negedge"}
+STORAGE = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+CONSTRAINTS = {f"{check}_{edge}": (check, event) for check in ("setup", "hold") for edge, event in EDGES.items()}
+
+
+def signal(text: str, inputs: list[str], what: str) -> tuple[str, bool]:
+    """(input, whether it is complemented) of a function that names one input alone."""
+    found = re.fullmatch(r"(~?)([A-Za-z_]\w*)", expression(text, inputs))
+    if not found:
+        raise LibertyError(f"{what} is {text!r}, which is not one input or its complement")
+    return found[2], bool(found[1])
+
+
+@dataclass(frozen=True)
+class Storage:
+    kind: str
+    nodes: list[str]
+    clock: str
+    clock_inverted: bool
+    data: str
+    data_inverted: bool
+
+    @property
+    def register(self) -> str:
+        return self.nodes[0].lower()
+
+    def states(self) -> dict[str, str]:
+        return dict(zip(self.nodes, [self.register, "~" + self.register]))
+
+    def process(self) -> str:
+        data = "~" * self.data_inverted + self.data
+        if self.kind == "ff":
+            return f"  always @({'negedge' if self.clock_inverted else 'posedge'} {self.clock}) {self.register} <= {data};"
+        return f"  always @* if ({'~' * self.clock_inverted}{self.clock}) {self.register} = {data};"
+
+
+def storage(cell: Group, inputs: list[str]) -> Storage | None:
+    for kind in ("ff_bank", "latch_bank", "statetable"):
+        if cell.children(kind):
+            raise LibertyError(f"cell {cell.name} has a {kind} group, which has no Verilog model here")
+    groups = cell.children("ff") + cell.children("latch")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"cell {cell.name} has {len(groups)} ff and latch groups, expected one")
+    group = groups[0]
+    what = f"{group.kind} ({', '.join(group.args)}) of {cell.name}"
+    trigger, source = STORAGE[group.kind]
+    unknown = sorted(set(group.attributes) - {trigger, source}) + sorted(group.complex) + [inner.kind for inner in group.groups]
+    if unknown:
+        raise LibertyError(f"{what} has {', '.join(unknown)}, which has no Verilog model here")
+    missing = [name for name in (trigger, source) if name not in group.attributes]
+    if missing:
+        raise LibertyError(f"{what} has no {' or '.join(missing)}")
+    if not 1 <= len(group.args) <= 2:
+        raise LibertyError(f"{what} names {len(group.args)} nodes, expected one or two")
+    clock, clock_inverted = signal(group.attributes[trigger], inputs, f"{trigger} of {what}")
+    data, data_inverted = signal(group.attributes[source], inputs, f"{source} of {what}")
+    found = Storage(group.kind, group.args, clock, clock_inverted, data, data_inverted)
+    if found.register in [pin.name for pin in cell.children("pin")]:
+        raise LibertyError(f"{what} would store in {found.register}, which is a pin")
+    return found
+
+
+def worst(timing: Group) -> float:
+    """The greatest entry of a constraint's rise and fall tables, which is the tightest setup or hold."""
+    tables = [read_table(timing, kind) for kind in ("rise_constraint", "fall_constraint")]
+    return max(value for table in tables for row in table.values for value in row)
+
+
+def timing_checks(cell: Group, inputs: list[str], time_ps: float) -> list[str]:
+    limits: dict[tuple[str, str, str], dict[str, float]] = {}
+    for pin in cell.children("pin"):
+        if pin.name not in inputs:
+            continue
+        for timing in pin.children("timing"):
+            related, kind = timing.attributes.get("related_pin"), timing.attributes.get("timing_type")
+            if kind not in CONSTRAINTS:
+                raise LibertyError(f"arc of {cell.name}/{pin.name} from {related} is {kind}, which has no Verilog model here")
+            if related not in inputs:
+                raise LibertyError(f"{kind} of {cell.name}/{pin.name} is related to {related!r}, which is no input")
+            check, event = CONSTRAINTS[kind]
+            found = limits.setdefault((pin.name, event, related), {})
+            if check in found:
+                raise LibertyError(f"{cell.name}/{pin.name} has two {kind} arcs from {related}")
+            found[check] = worst(timing) * time_ps
+
+    lines = []
+    for (data, event, clock), found in limits.items():
+        if all(value >= 0 for value in found.values()):
+            if "setup" in found:
+                lines.append(f"    $setup({data}, {event} {clock}, {found['setup']:.3f});")
+            if "hold" in found:
+                lines.append(f"    $hold({event} {clock}, {data}, {found['hold']:.3f});")
+            continue
+        # $setup and $hold take no negative limit, and $setuphold takes both signs
+        if len(found) != 2:
+            raise LibertyError(f"{cell.name}/{data} has a negative {next(iter(found))} to {event} {clock} and no partner for $setuphold")
+        lines.append(f"    $setuphold({event} {clock}, {data}, {found['setup']:.3f}, {found['hold']:.3f});")
+    return lines
 
 
 def module(cell: Group, time_ps: float, capacitance_pf: float) -> str:
@@ -245,13 +353,16 @@ def module(cell: Group, time_ps: float, capacitance_pf: float) -> str:
     lines = [f"module {cell.name} ({', '.join(pin.name for pin in pins)});" if pins else f"module {cell.name};"]
     lines += [f"  input {name};" for name in inputs] + [f"  output {name};" for name in outputs]
     lines += [f"  inout {name};" for name in terminals]
+    state = storage(cell, inputs)
+    if state:
+        lines += ["", f"  reg {state.register};", state.process()]
     logic, paths = [], []
     for pin in pins:
         if pin.name not in outputs:
             continue
         if "function" not in pin.attributes:
             raise LibertyError(f"output {cell.name}/{pin.name} has no function")
-        logic.append(f"  assign {pin.name} = {expression(pin.attributes['function'], inputs)};")
+        logic.append(f"  assign {pin.name} = {expression(pin.attributes['function'], inputs, state.states() if state else None)};")
         timings = pin.children("timing")
         if not timings:
             raise LibertyError(f"output {cell.name}/{pin.name} has no timing arc")
@@ -259,10 +370,21 @@ def module(cell: Group, time_ps: float, capacitance_pf: float) -> str:
             related = timing.attributes.get("related_pin")
             if related not in capacitance:
                 raise LibertyError(f"arc of {cell.name}/{pin.name} is related to {related!r}, which is no input")
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind == "combinational":
+                path = f"{related} => {pin.name}"
+            elif kind in ("rising_edge", "falling_edge"):
+                if not state or related != state.clock:
+                    raise LibertyError(f"{kind} arc of {cell.name}/{pin.name} from {related} has no ff or latch clocked by {related}")
+                # no +: or -: polarity, because Yosys reads -: as a part-select and refuses the file; the kit's models leave it out too
+                path = f"{EDGES[kind.split('_')[0]]} {related} => ({pin.name} : {state.data})"
+            else:
+                raise LibertyError(f"arc of {cell.name}/{pin.name} from {related} is {kind}, which has no Verilog model here")
             load = capacitance[related] / capacitance_pf
             rise = entry(read_table(timing, "cell_rise"), read_table(timing, "rise_transition"), load)
             fall = entry(read_table(timing, "cell_fall"), read_table(timing, "fall_transition"), load)
-            paths.append(f"    ({related} => {pin.name}) = ({rise * time_ps:.3f}, {fall * time_ps:.3f});")
+            paths.append(f"    ({path}) = ({rise * time_ps:.3f}, {fall * time_ps:.3f});")
+    paths += timing_checks(cell, inputs, time_ps)
     if logic:
         lines += [""] + logic
     if paths:
