@@ -9,12 +9,13 @@ from glowswing.cells.bias import cml_bias_1
 from glowswing.cells.buf import cml_buf_1
 from glowswing.cells.fill import cml_fill_1, cml_fill_2, cml_fill_4, cml_fill_8
 from glowswing.cells.gallery import cml_primitives
-from glowswing.cells.latch import cml_latch_1
+from glowswing.cells.latch import cml_dff_1, cml_latch_1
 
 CELLS = {
     "cml_buf_1": cml_buf_1,
     "cml_bias_1": cml_bias_1,
     "cml_latch_1": cml_latch_1,
+    "cml_dff_1": cml_dff_1,
     "cml_primitives": cml_primitives,
     "cml_fill_1": cml_fill_1,
     "cml_fill_2": cml_fill_2,

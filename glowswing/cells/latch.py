@@ -32,6 +32,9 @@ TAP_OFFSET = 1.2
 TAP_WIDTH = 0.3
 CLOCK_ROUTE_Y = {"metal3": 2.8, "metal2": 2.2}
 
+# the flip-flop's data inputs run on Metal3 under the upper tier's bases, one level each
+DATA_ROUTE_Y = (12.30, 11.76)
+
 # the pull-downs stand in a column of their own between the followers
 GAP_SITES = 8
 PULLDOWN_BODY_Y = 2.37
@@ -461,3 +464,122 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
 def cml_latch_1() -> gf.Component:
     """The library's latch: Nx = 1, 2.25 mA, 350 mV and 0.75 mA clock followers."""
     return draw_latch(gf.Component(), nx=1, tail_ma=2.25, swing_mv=350.0, follower_ma=0.75)
+
+
+@gf.cell
+def cml_dff(nx: int = 1, tail_ma: float = 2.25, swing_mv: float = 350.0, follower_ma: float = 0.75) -> gf.Component:
+    """CML flip-flop of two latches on one pair of clock followers; Q takes D at the rising edge of CK."""
+    return draw_flipflop(gf.Component(), nx, tail_ma, swing_mv, follower_ma)
+
+
+def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: float,
+                  follower_ma: float) -> gf.Component:
+    size = sizing(nx, tail_ma, swing_mv, follower_ma)
+    column = size.column
+    gap = GAP_SITES * template.SITE_WIDTH
+    width = tech.snap(8 * column + gap)
+    sites = template.sites_for(width)
+    centre = width / 2
+
+    # master from the left edge, slave mirrored from the right, data pairs facing across the pull-downs
+    master = draw_core(component, size, Side(0.0, 1, column), (0, 1), ("master:Q", "master:Q_N"))
+    slave = draw_core(component, size, Side(width, -1, column), (2, 3), ("slave:Q", "slave:Q_N"))
+    f1, f2 = master.follower, slave.follower
+
+    # F1 makes CKF for the master's hold pair and the slave's data pair, F2 makes CKF_N for the others
+    upper, lower = CLOCK_TRACK_Y["upper"], CLOCK_TRACK_Y["lower"]
+    follower_emitter(component, f1, upper)
+    primitives.via_array(component, Box(f2.emitter.x1, lower, f2.emitter.x2, tech.snap(lower + TRACK_WIDTH)),
+                         tech.VIA2, side_enclosure_um=0.055)
+    rect(component, tech.METAL2, Box(f2.emitter.x1, lower, f2.emitter.x2, f2.emitter.y1))
+    vcc_x = tech.snap(master.p_load.x1 - VCC_LEG_SPACE)
+    vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
+    vcc_x = tech.snap(slave.p_load.x2 + VCC_LEG_SPACE)
+    vcc_leg(component, f2, vcc_x, tech.snap(vcc_x + VCC_LEG_WIDTH), size)
+    gap_x = 4 * column
+    strip = size.pulldown
+    first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
+    second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
+    if (first - primitives.HEAD_WIDENING_UM - 0.1 < f1.outline.x2 + primitives.PSD_SPACE_UM
+            or second + strip.width_um + 0.2 > f2.outline.x1 - primitives.PSD_SPACE_UM):
+        raise ValueError("the pull-downs crowd the followers")
+    pulldown(component, first, size, upper)
+    pulldown(component, second, size, lower)
+
+    # clock pairs onto the follower tracks
+    taps = {
+        "ckf": [clock_tap(component, master.q6, upper, 1), clock_tap(component, slave.q5, upper, -1)],
+        "ckf_n": [clock_tap(component, master.q5, lower, 1), clock_tap(component, slave.q6, lower, -1)],
+    }
+    for name, level in (("ckf", upper), ("ckf_n", lower)):
+        rect(component, tech.METAL3, Box(min(taps[name]) - 0.25, level, max(taps[name]) + 0.25,
+                                         tech.snap(level + TRACK_WIDTH)))
+
+    # master's outputs up to the slave's data pair
+    for device, level, sign in ((slave.q2, master.n_track, -1), (slave.q1, master.p_track, -1)):
+        landing = side_tap(component, device, sign)
+        rect(component, tech.METAL2, Box(landing.x1, landing.y1, landing.x2, level.y2))
+        via2_at(component, landing.x1, landing.x2, (level.y1, level.y2))
+        rect(component, tech.METAL3, Box(level.x1, level.y1, landing.x2, level.y2))
+
+    # ties of both latches down to the VEE rail
+    for tie in (master.ties[0], slave.ties[0]):
+        tie_to_rail(component, sites, tie)
+
+    # implant from the devices out to the cell edges
+    left_edge = master.columns[0] + primitives.DEVICE_LEFT_UM
+    right_edge = slave.columns[0] - primitives.DEVICE_LEFT_UM
+    rect(component, tech.PSD, Box(0.0, f1.outline.y1, left_edge, master.q1.outline.y2))
+    rect(component, tech.PSD, Box(right_edge, f1.outline.y1, width, master.q1.outline.y2))
+
+    # frame
+    template.frame(component, sites)
+
+    # pins, each pair symmetric about the centre line
+    inner = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH - 0.5)
+    pairs = {"clock": (inner - 1, inner + 2), "data": (inner - 4, inner + 5), "output": (inner - 3, inner + 4)}
+
+    # data inputs on Metal3 routes under the master's data pair bases
+    for device, name, track_index, route in ((master.q1, "D", pairs["data"][0], DATA_ROUTE_Y[0]),
+                                             (master.q2, "D_N", pairs["data"][1], DATA_ROUTE_Y[1])):
+        landing = side_tap(component, device, 1)
+        level = (route, tech.snap(route + TRACK_WIDTH))
+        rect(component, tech.METAL2, Box(landing.x1, route, landing.x2, landing.y2))
+        via2_at(component, landing.x1, landing.x2, level)
+        x = template.track_x(track_index)
+        rect(component, tech.METAL3, Box(landing.x1, route, x + 0.25, level[1]))
+        via2_at(component, x - 0.15, x + 0.15, level)
+        template.signal_pin(component, name, track_index, (tech.snap(route - 0.2), tech.snap(route + 0.55)))
+
+    # outputs on the slave's node tracks
+    output_pin(component, "Q_N", pairs["output"][0], slave.n_track)
+    output_pin(component, "Q", pairs["output"][1], slave.p_track)
+
+    # clock inputs under the lower tier
+    left, right = pairs["clock"]
+    ck_x, ck_n_x = template.track_x(left), template.track_x(right)
+    route = CLOCK_ROUTE_Y["metal3"]
+    f1_tap = tongue_tap(component, f1, lower)
+    rect(component, tech.METAL2, Box(f1_tap.x1, route, f1_tap.x2, f1_tap.y2))
+    via2_at(component, f1_tap.x1, f1_tap.x2, (route, tech.snap(route + TRACK_WIDTH)))
+    rect(component, tech.METAL3, Box(f1_tap.x1, route, ck_x + 0.25, tech.snap(route + TRACK_WIDTH)))
+    via2_at(component, ck_x - 0.15, ck_x + 0.15, (route, tech.snap(route + TRACK_WIDTH)))
+    template.signal_pin(component, "CK", left, (tech.snap(route - 0.3), tech.snap(route + 0.6)))
+    route = CLOCK_ROUTE_Y["metal2"]
+    f2_tap = side_tap(component, f2, 1)
+    rect(component, tech.METAL2, Box(f2_tap.x1, route, f2_tap.x2, f2_tap.y2))
+    rect(component, tech.METAL2, Box(ck_n_x - 0.1, route, f2_tap.x2, tech.snap(route + TRACK_WIDTH)))
+    template.signal_pin(component, "CK_N", right, (template.PIN_Y[0], tech.snap(template.PIN_Y[0] + 0.8)))
+
+    check_width(component, width, f"flip-flop at nx {nx} and tail_ma {tail_ma}")
+    component.info["re_ohm"] = round(size.degeneration.r_ohm, 3)
+    component.info["rl_ohm"] = round(size.load.r_ohm, 3)
+    component.info["pulldown_ohm"] = round(size.pulldown.r_ohm, 3)
+    component.info["swing_mv"] = round(size.load.r_ohm * tail_ma, 1)
+    return component
+
+
+@gf.cell
+def cml_dff_1() -> gf.Component:
+    """The library's flip-flop: two latches at Nx = 1, 2.25 mA and 350 mV on 0.75 mA clock followers."""
+    return draw_flipflop(gf.Component(), nx=1, tail_ma=2.25, swing_mv=350.0, follower_ma=0.75)
