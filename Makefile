@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 FLOW_HOME  ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-CELLS   := cml_buf_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_primitives
+CELLS   := cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8 cml_primitives
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
@@ -39,14 +39,14 @@ gds: env
 
 # Metal1 and Via1 of every resistor head against its strip's current, and the cuts of every rail join
 heads: gds
-	$(PY) -m glowswing.heads build/gds cml_buf_1 cml_bias_1 cml_primitives
+	$(PY) -m glowswing.heads build/gds cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_primitives
 
 lef: gds
 	$(PY) -m glowswing.lef --gds build/gds --out build/lef $(CELLS)
 
 # timing views, characterised on the netlist that signoff extracts
 extract: gds
-	signoff extract signoff/cml.toml cml_buf_1 cml_bias_1 cml_primitives
+	signoff extract signoff/cml.toml cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_primitives
 
 lib: extract lef
 	$(PY) -m characterise --jobs $(JOBS) --lef build/lef --out build/lib $(CORNERS)

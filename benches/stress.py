@@ -1,5 +1,7 @@
-"""Largest VCE and forward VBC of every HBT of the listed cells over their static input states."""
+"""Largest VCE and forward VBC of every HBT of the listed cells over their static input and stored states."""
 
+import itertools
+import math
 import os
 import re
 import sys
@@ -16,11 +18,12 @@ BIAS_CELL = "cml_bias_1"
 DUT = "xdut"
 
 SWING_V = 0.3
-FIRST_HOLD_S = 2e-9
-HOLD_S = 1e-9
-RAMP_S = 20e-12
-MAX_STEP_S = 5e-12
+HOLD_S = 300e-12
+STEP_S = 1e-12
 DATA_FILE = "levels.txt"
+
+# a low is below VCC - 0.2 V and a high above VCC - 0.05 V
+STATE_MARGIN_V = 0.15
 
 
 @dataclass
@@ -51,6 +54,24 @@ class Reading:
     cell: str
     device: str
     state: str
+
+
+@dataclass
+class Latch:
+    """A cross-coupled hold pair, in state 1 when node is above node_n."""
+    node: str
+    node_n: str
+    data: str
+    data_n: str
+    clock: str
+    clock_n: str
+
+
+@dataclass
+class State:
+    inputs: tuple[int, ...]
+    stored: tuple[int, ...]
+    label: str
 
 
 # netlist reading
@@ -172,64 +193,105 @@ def input_pairs(subckt: Subckt, roles: dict[str, set[str]]) -> list[str]:
     return pairs
 
 
-# input states
+# latches
 
-def de_bruijn(symbols: int) -> list[int]:
-    """A walk over 0..symbols-1 that makes every ordered pair of states exactly once."""
-    if symbols == 1:
-        return [0]
-    word = [0] * (2 * symbols)
-    sequence: list[int] = []
-
-    def extend(t: int, p: int) -> None:
-        if t > 2:
-            if 2 % p == 0:
-                sequence.extend(word[1:p + 1])
-            return
-        word[t] = word[t - p]
-        extend(t + 1, p)
-        for symbol in range(word[t - p] + 1, symbols):
-            word[t] = symbol
-            extend(t + 1, t)
-
-    extend(1, 1)
-    return sequence + sequence[:1]
+def find_latches(hbts: list[Hbt]) -> list[Latch]:
+    """Every cross-coupled hold pair, with the data pair and clock pair that feed it."""
+    latches: list[Latch] = []
+    seen: set[frozenset[str]] = set()
+    for first in hbts:
+        for second in hbts:
+            if first is second or first.c == first.b or first.b != second.c or second.b != first.c:
+                continue
+            key = frozenset((first.path, second.path))
+            if key in seen:
+                continue
+            seen.add(key)
+            if first.e != second.e:
+                raise ValueError(f"hold pair {first.path} {second.path} has no common emitter")
+            latches.append(trace_latch(hbts, first, second))
+    return latches
 
 
-def state_walk(pairs: list[str]) -> list[tuple[int, ...]]:
-    """Each input state with every predecessor, twice through, so held states see both stored values."""
-    count = 2 ** len(pairs)
-    walk = de_bruijn(count)
-    walk = walk + walk[1:]
-    return [tuple((state >> bit) & 1 for bit in range(len(pairs))) for state in walk]
+def trace_latch(hbts: list[Hbt], first: Hbt, second: Hbt) -> Latch:
+    node, node_n = sorted((first.c, second.c), key=lambda net: (net.endswith("_n"), net))
+    hold = {first.path, second.path}
+    data_pair = [hbt for hbt in hbts if hbt.c in (node, node_n) and hbt.path not in hold]
+    if len(data_pair) != 2 or data_pair[0].e != data_pair[1].e or data_pair[0].c == data_pair[1].c:
+        raise ValueError(f"latch on {node}: expected one data pair, found {[hbt.path for hbt in data_pair]}")
+    data_emitter = data_pair[0].e
+    to_data = [hbt for hbt in hbts if hbt.c == data_emitter]
+    to_hold = [hbt for hbt in hbts if hbt.c == first.e]
+    if len(to_data) != 1 or len(to_hold) != 1 or to_data[0].e != to_hold[0].e:
+        raise ValueError(f"latch on {node}: expected one clock pair under its data and hold pairs")
+
+    # the data device on node_n sets node high
+    pull_down = {hbt.c: hbt.b for hbt in data_pair}
+    return Latch(node, node_n, pull_down[node_n], pull_down[node], to_data[0].b, to_hold[0].b)
 
 
-def state_label(pairs: list[str], state: tuple[int, ...]) -> str:
-    if not pairs:
-        return "static"
-    return ", ".join(f"{port.upper()} {'high' if bit else 'low'}" for port, bit in zip(pairs, state))
+def logic_level(net: str, known: dict[str, int], hbts: list[Hbt]) -> int:
+    """Level of a net known directly or reached through emitter followers on VCC."""
+    seen: set[str] = set()
+    while net not in known:
+        followers = [hbt for hbt in hbts if hbt.e == net and hbt.c == SUPPLIES[0]]
+        if len(followers) != 1 or net in seen:
+            raise ValueError(f"{net} does not trace to an input or a latch")
+        seen.add(net)
+        net = followers[0].b
+    return known[net]
+
+
+def complementary(net: str, net_n: str, known: dict[str, int], hbts: list[Hbt]) -> int:
+    level = logic_level(net, known, hbts)
+    if logic_level(net_n, known, hbts) == level:
+        raise ValueError(f"{net} and {net_n} are at one level")
+    return level
+
+
+# static states
+
+def node_name(net: str) -> str:
+    return net.removeprefix(DUT + ".").upper()
+
+
+def static_states(pairs: list[str], latches: list[Latch], hbts: list[Hbt]) -> list[State]:
+    """Every input state with each stored state that its transparent latches allow."""
+    states = []
+    for inputs in itertools.product((0, 1), repeat=len(pairs)):
+        for stored in itertools.product((0, 1), repeat=len(latches)):
+            known = {}
+            for port, bit in zip(pairs, inputs):
+                known[port], known[port + "_n"] = bit, 1 - bit
+            for latch, bit in zip(latches, stored):
+                known[latch.node], known[latch.node_n] = bit, 1 - bit
+            words = [f"{port.upper()} {'high' if bit else 'low'}" for port, bit in zip(pairs, inputs)]
+            possible = True
+            for latch, bit in zip(latches, stored):
+                if complementary(latch.clock, latch.clock_n, known, hbts):
+                    possible &= complementary(latch.data, latch.data_n, known, hbts) == bit
+                    words.append(f"{node_name(latch.node)} {'high' if bit else 'low'}")
+                else:
+                    words.append(f"{node_name(latch.node)} held {'high' if bit else 'low'}")
+            if possible:
+                states.append(State(inputs, stored, ", ".join(words) or "static"))
+    if not states:
+        raise ValueError("no static state is possible")
+    return states
+
+
+def output_pairs(subckt: Subckt, pairs: list[str]) -> list[str]:
+    taken = {*SUPPLIES, BIAS_PORT, *pairs, *(port + "_n" for port in pairs)}
+    return [port for port in subckt.ports if port not in taken and port + "_n" in subckt.ports]
 
 
 # deck
 
-def sample_times(steps: int) -> list[float]:
-    return [FIRST_HOLD_S + k * HOLD_S for k in range(steps)]
-
-
-def pwl(levels: list[float], times: list[float]) -> str:
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        points.append((times[k - 1], levels[k - 1]))
-        points.append((times[k - 1] + RAMP_S, levels[k]))
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def build_deck(subckts: dict[str, Subckt], cell: str, header: Path, netlist: Path, vdd: float,
-               pairs: list[str], walk: list[tuple[int, ...]], probes: list[str]) -> str:
+               pairs: list[str], latches: list[Latch], state: State, probes: list[str]) -> str:
     subckt = subckts[cell]
-    times = sample_times(len(walk))
     lines = [
-        f"* static stress of {cell}",
+        f"* static stress of {cell}, {state.label}",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -239,13 +301,13 @@ def build_deck(subckts: dict[str, Subckt], cell: str, header: Path, netlist: Pat
     ]
 
     # inputs at the library levels
+    levels = {1: (vdd, vdd - SWING_V), 0: (vdd - SWING_V, vdd)}
     if pairs:
         lines += ["", "* differential inputs"]
-    for index, port in enumerate(pairs):
-        high = [vdd if state[index] else vdd - SWING_V for state in walk]
-        low = [vdd - SWING_V if state[index] else vdd for state in walk]
-        lines.append(f"V{port} {port} 0 {pwl(high, times)}")
-        lines.append(f"V{port}_n {port}_n 0 {pwl(low, times)}")
+    for port, bit in zip(pairs, state.inputs):
+        high, low = levels[bit]
+        lines.append(f"V{port} {port} 0 {high:.6g}")
+        lines.append(f"V{port}_n {port}_n 0 {low:.6g}")
 
     # bias fixture and DUT
     lines += ["", "* bias and DUT"]
@@ -258,11 +320,20 @@ def build_deck(subckts: dict[str, Subckt], cell: str, header: Path, netlist: Pat
         lines.append(f"xbias {' '.join(bias_ports)} {BIAS_CELL}")
     lines.append(f"{DUT} {' '.join(subckt.ports)} {cell}")
 
+    # A latch held only by .nodeset can settle at its balanced point, so each stored state is
+    # set by .ic and read at the end of a short transient with the inputs still.
+    if latches:
+        initial = []
+        for latch, bit in zip(latches, state.stored):
+            high, low = levels[bit]
+            initial += [f"v({latch.node})={high:.6g}", f"v({latch.node_n})={low:.6g}"]
+        lines += ["", "* stored state", ".ic " + " ".join(initial)]
+
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        f"tran {MAX_STEP_S:.3g} {times[-1]:.6g} 0 {MAX_STEP_S:.3g}",
+        f"tran {STEP_S:.3g} {HOLD_S:.3g} 0 {STEP_S:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {DATA_FILE} " + " ".join(f"v({probe})" for probe in probes),
@@ -274,34 +345,44 @@ def build_deck(subckts: dict[str, Subckt], cell: str, header: Path, netlist: Pat
 
 # results
 
-def read_levels(text: str, probes: list[str], times: list[float]) -> list[dict[str, float]]:
-    """Node voltages at each sample time from a wrdata table; anything unreadable raises."""
+def read_final(text: str, probes: list[str], stop: float) -> dict[str, float]:
+    """Node voltages at the end of the run from a wrdata table; anything unreadable raises."""
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if not rows:
         raise ValueError("the voltage table is empty")
     header = rows[0]
-    if not header or header[0] != "time":
+    if header[0] != "time":
         raise ValueError(f"the voltage table has no time column: {header[:3]}")
     columns = {name: index for index, name in enumerate(header)}
     for probe in probes:
         if f"v({probe})" not in columns:
             raise ValueError(f"no voltage for node {probe}")
-    data = []
+    if len(rows) < 2:
+        raise ValueError("the voltage table has no rows")
     for row in rows[1:]:
         if len(row) != len(header):
             raise ValueError(f"voltage row has {len(row)} columns, expected {len(header)}")
-        data.append([float(value) for value in row])
-    if not data:
-        raise ValueError("the voltage table has no rows")
+    last = [float(value) for value in rows[-1]]
+    if not all(math.isfinite(value) for value in last):
+        raise ValueError(f"the last voltage row is not finite: {rows[-1][:4]}")
+    if abs(last[0] - stop) > STEP_S:
+        raise ValueError(f"the voltage table ends at {last[0]:.4g} s, not {stop:.4g} s")
+    return {probe: last[columns[f"v({probe})"]] for probe in probes}
 
-    # take the last point at or before each sample, ahead of the next input edge
-    samples = []
-    for t in times:
-        before = [row for row in data if row[0] <= t * (1 + 1e-9)]
-        if not before or t - before[-1][0] > MAX_STEP_S:
-            raise ValueError(f"no time point near {t:.3g} s")
-        samples.append({probe: before[-1][columns[f"v({probe})"]] for probe in probes})
-    return samples
+
+def check_states(cell: str, latches: list[Latch], outputs: list[str], states: list[State],
+                 samples: list[dict[str, float]]) -> None:
+    """Raise unless each run ends in the state it was given, with every output pair resolved."""
+    for state, levels in zip(states, samples, strict=True):
+        for latch, bit in zip(latches, state.stored):
+            difference = levels[latch.node] - levels[latch.node_n]
+            if (difference if bit else -difference) < STATE_MARGIN_V:
+                raise ValueError(f"{cell} lost its state at {node_name(latch.node)} "
+                                 f"({difference:+.3f} V), {state.label}")
+        for port in outputs:
+            difference = levels[port] - levels[port + "_n"]
+            if abs(difference) < STATE_MARGIN_V:
+                raise ValueError(f"{cell} output {port.upper()} is unresolved ({difference:+.3f} V), {state.label}")
 
 
 def junction_readings(cell: str, hbts: list[Hbt], samples: list[dict[str, float]],
@@ -330,16 +411,25 @@ def stress_cell(subckts: dict[str, Subckt], cell: str, header: Path, netlist: Pa
     if not hbts:
         raise ValueError(f"{cell} has no {HBT_MODEL}")
     pairs = input_pairs(subckts[cell], roles)
-    walk = state_walk(pairs)
-    probes = sorted({node for hbt in hbts for node in (hbt.c, hbt.b, hbt.e)} - {"0"})
+    latches = find_latches(hbts)
+    states = static_states(pairs, latches, hbts)
+    outputs = output_pairs(subckts[cell], pairs)
+    probes = {node for hbt in hbts for node in (hbt.c, hbt.b, hbt.e)}
+    probes |= {port + suffix for port in outputs for suffix in ("", "_n")}
+    probes = sorted(probes - {"0"})
 
-    deck = build_deck(subckts, cell, header, netlist, vdd, pairs, walk, probes)
-    ngspice.run(deck, folder)
-    table = folder / DATA_FILE
-    if not table.is_file():
-        raise ValueError(f"ngspice wrote no {DATA_FILE} in {folder}")
-    samples = read_levels(table.read_text(), probes, sample_times(len(walk)))
-    return junction_readings(cell, hbts, samples, [state_label(pairs, state) for state in walk])
+    # one run for each state, each in its own folder
+    samples = []
+    for index, state in enumerate(states):
+        run = folder / f"state{index}"
+        table = run / DATA_FILE
+        table.unlink(missing_ok=True)
+        ngspice.run(build_deck(subckts, cell, header, netlist, vdd, pairs, latches, state, probes), run)
+        if not table.is_file():
+            raise ValueError(f"ngspice wrote no {DATA_FILE} in {run}")
+        samples.append(read_final(table.read_text(), probes, HOLD_S))
+    check_states(cell, latches, outputs, states, samples)
+    return junction_readings(cell, hbts, samples, [state.label for state in states])
 
 
 def environment(name: str) -> str:

@@ -16,7 +16,9 @@ NOMINAL_VCC_V = 3.0
 # heights in um from the bottom edge, as in the buffer
 LOWER_TIER_BOTTOM = buf.LOWER_TIER_BOTTOM
 RE_BODY_Y = buf.RE_BODY_Y
-LOAD_BODY_TOP = buf.LOAD_BODY_TOP
+# The loads sit lower than the buffer's, because their top bar carries 2.7 mA and is 1.35 um tall,
+# and it must end 0.11 um inside the cell's half of the VCC rail like any other Metal2.
+LOAD_BODY_TOP = 20.68
 DEVICE_HEIGHT = buf.DEVICE_HEIGHT
 WIRE_SPACE = buf.WIRE_SPACE
 NARROW_ENCLOSURE = buf.NARROW_ENCLOSURE
@@ -34,6 +36,10 @@ CLOCK_ROUTE_Y = {"metal3": 2.8, "metal2": 2.2}
 
 # the flip-flop's data inputs run on Metal3 under the upper tier's bases, one level each
 DATA_ROUTE_Y = (12.30, 11.76)
+
+# The outer column starts this far in, so that its ring tie drops onto the first stitch of the VEE
+# rail as the buffer's does.
+EDGE_MARGIN = 0.01
 
 # the pull-downs stand in a column of their own between the followers
 GAP_SITES = 8
@@ -290,11 +296,35 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
 
 
 def tie_to_rail(component: gf.Component, sites: int, tie: Box) -> None:
-    """A substrate ring's corner dropped onto the VEE rail; ties carry no current."""
+    """A substrate ring's corner dropped onto the VEE rail's Metal1; ties carry no current.
+
+    The cuts keep clear of the stitches that the frame will draw, which leaves out those beside a
+    current join already recorded, so the tie takes the place of a stitch it displaces.
+    """
     corner = Box(tie.x1, tie.y1, tie.x2, tie.y1 + 0.5)
     primitives.via1_array(component, corner)
     rect(component, tech.METAL2, Box(tie.x1, template.VEE_Y + template.RAIL_EDGE_CLEARANCE, tie.x2, corner.y2))
-    buf.connect_rail(component, sites, tie.x1, tie.x2, 0.0)
+    joins = [record["x"] for record in component.info.get("rail_joins", [])
+             if record["net"] == "VEE" and template.carries_current(record)]
+    reach = template.STITCH_METAL2_WIDTH / 2 + template.METAL2_SPACE
+    stitches = [x for x in template.stitch_x(sites)
+                if not any(x - reach < right and left < x + reach for left, right in joins)]
+    half = template.VIA_SIZE / 2
+    keep_out = [(x - half - buf.VIA_SPACE, x + half + buf.VIA_SPACE) for x in stitches]
+    y = template.VEE_Y + template.STITCH_VIA1_Y - half
+    count = 0
+    start = tie.x1 + primitives.VIA_ENCLOSURE_UM
+    while start + primitives.VIA_SIZE_UM <= tie.x2 - primitives.VIA_ENCLOSURE_UM + 1e-9:
+        blocked = [high for low, high in keep_out if start < high - 1e-9 and start + primitives.VIA_SIZE_UM > low + 1e-9]
+        if blocked:
+            start = math.ceil(max(blocked) / tech.GRID_UM - 1e-6) * tech.GRID_UM
+            continue
+        rect(component, tech.VIA1, Box(start, y, start + primitives.VIA_SIZE_UM, y + primitives.VIA_SIZE_UM))
+        count += 1
+        start = tech.snap(start + primitives.VIA_PITCH_UM)
+    shared = [x for x in stitches if tie.x1 - reach < x < tie.x2 + reach]
+    if not count and not shared:
+        raise ValueError(f"the ring tie over x = {tie.x1}..{tie.x2} reaches no cut into the VEE rail")
     template.record_join(component, "VEE", (tie.x1, tie.x2), 0.0, 0.0)
 
 
@@ -375,9 +405,9 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     centre = width / 2
 
     # latch, then the pull-down column and the second follower
-    core = draw_core(component, size, Side(0.0, 1, column), (0, 1), ("Q", "Q_N"))
+    core = draw_core(component, size, Side(EDGE_MARGIN, 1, column), (0, 1), ("Q", "Q_N"))
     lower_y, _ = tiers(column)
-    f2_x = tech.snap(4 * column + gap + column / 2)
+    f2_x = tech.snap(EDGE_MARGIN + 4 * column + gap + column / 2)
     f2 = primitives.add_hbt(component, f2_x, lower_y, nx)
     f1 = core.follower
 
@@ -388,7 +418,7 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     vcc_x = tech.snap(core.p_load.x1 - VCC_LEG_SPACE)
     vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
     vcc_leg(component, f2, f2.collector.x1, f2.collector.x2, size)
-    gap_x = 4 * column
+    gap_x = EDGE_MARGIN + 4 * column
     strip = size.pulldown
     first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
     second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
@@ -482,8 +512,8 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     centre = width / 2
 
     # master from the left edge, slave mirrored from the right, data pairs facing across the pull-downs
-    master = draw_core(component, size, Side(0.0, 1, column), (0, 1), ("master:Q", "master:Q_N"))
-    slave = draw_core(component, size, Side(width, -1, column), (2, 3), ("slave:Q", "slave:Q_N"))
+    master = draw_core(component, size, Side(EDGE_MARGIN, 1, column), (0, 1), ("master:Q", "master:Q_N"))
+    slave = draw_core(component, size, Side(width - EDGE_MARGIN, -1, column), (2, 3), ("slave:Q", "slave:Q_N"))
     f1, f2 = master.follower, slave.follower
 
     # F1 makes CKF for the master's hold pair and the slave's data pair, F2 makes CKF_N for the others
@@ -496,7 +526,7 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
     vcc_x = tech.snap(slave.p_load.x2 + VCC_LEG_SPACE)
     vcc_leg(component, f2, vcc_x, tech.snap(vcc_x + VCC_LEG_WIDTH), size)
-    gap_x = 4 * column
+    gap_x = EDGE_MARGIN + 4 * column
     strip = size.pulldown
     first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
     second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
