@@ -41,6 +41,9 @@ STATIC_STATES = (("h", 0), ("h", 1), ("l", 0), ("l", 1))
 
 TOPOLOGIES = ("series", "degenerated")
 
+# per-node wiring fields (the slave's nets are Q and Q_N without an output stage)
+NODE_WIRING = {"MQ": "wiring_mq_ff", "MQ_N": "wiring_mq_n_ff", "SQ": "wiring_sq_ff", "SQ_N": "wiring_sq_n_ff"}
+
 
 @dataclass(frozen=True)
 class Point:
@@ -56,15 +59,36 @@ class Point:
     slave_tail_ma: float = 0.0
     output_ma: float = 0.0
     output_swing_mv: float = 0.0
+    wiring_mq_ff: float | None = None
+    wiring_mq_n_ff: float | None = None
+    wiring_sq_ff: float | None = None
+    wiring_sq_n_ff: float | None = None
+    follower_wiring_ff: float = 0.0
 
     @property
     def slave_ma(self) -> float:
         return self.slave_tail_ma or self.tail_ma
 
     @property
+    def node_wiring(self) -> bool:
+        return any(getattr(self, field) is not None for field in NODE_WIRING.values())
+
+    def latch_wiring(self) -> dict[str, float]:
+        """Wiring on each latch node in fF: its own field where set, wiring_ff otherwise."""
+        found = {}
+        for node, field in NODE_WIRING.items():
+            value = getattr(self, field)
+            found[node] = self.wiring_ff if value is None else value
+        return found
+
+    @property
     def name(self) -> str:
+        wiring = f"{self.wiring_ff:g}ff"
+        if self.node_wiring:
+            wiring = "_".join(f"{node.lower().replace('_', '')}{value:g}"
+                              for node, value in self.latch_wiring().items()) + "ff"
         tag = (f"{self.topology}_{self.tail_ma:g}ma_nx{self.nx}_{self.swing_mv:g}mv_ef{self.follower_ma:g}ma_"
-               f"{self.wiring_ff:g}ff_{self.bias}")
+               f"{wiring}_{self.bias}")
         if self.topology == "degenerated":
             tag += f"_rh{self.hold_re_ohm:g}"
         if self.slave_tail_ma:
@@ -73,6 +97,8 @@ class Point:
             tag += f"_out{self.output_ma:g}ma"
         if self.output_swing_mv:
             tag += f"_{self.output_swing_mv:g}mv"
+        if self.follower_wiring_ff:
+            tag += f"_ckf{self.follower_wiring_ff:g}ff"
         return tag.replace(".", "p")
 
 
@@ -87,8 +113,9 @@ def check(point: Point) -> None:
         raise ValueError("the series latch has no hold degeneration")
     if point.output_swing_mv and not point.output_ma:
         raise ValueError("an output swing needs an output stage")
-    if not point.follower_ma > 0 or point.wiring_ff < 0:
-        raise ValueError(f"follower current and wiring must be positive: {point}")
+    wiring = [point.wiring_ff, point.follower_wiring_ff, *point.latch_wiring().values()]
+    if not point.follower_ma > 0 or not all(value >= 0 for value in wiring):
+        raise ValueError(f"follower current must be positive and wiring not negative: {point}")
 
 
 # netlist
@@ -174,10 +201,14 @@ def divider_subckt(point: Point, swap_slave_clock: bool = False) -> str:
     lines += latch_lines("S", "MQ", "MQ_N", slave_ck, slave_ck_n, *slave, point, point.slave_ma)
     if point.output_ma:
         lines += output_lines(*slave, "Q", "Q_N", point)
-    if point.wiring_ff:
-        lines.append("* wiring on every latch node")
-        for node in ("MQ", "MQ_N", *slave):
-            lines.append(f"CW{node} {node} VEE {point.wiring_ff:g}f")
+    nets = dict(zip(NODE_WIRING, ("MQ", "MQ_N", *slave)))
+    wiring = {nets[node]: value for node, value in point.latch_wiring().items() if value}
+    if wiring:
+        lines.append("* latch node wiring")
+        lines += [f"CW{net} {net} VEE {value:g}f" for net, value in wiring.items()]
+    if point.follower_wiring_ff:
+        lines.append("* clock follower wiring")
+        lines += [f"CW{net} {net} VEE {point.follower_wiring_ff:g}f" for net in ("CKF", "CKF_N")]
     lines.append(".ends div2")
     return "\n".join(lines) + "\n"
 
@@ -383,7 +414,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--override", action="append", default=[], metavar="PART=VALUE",
                         help="move one part of the corner: hbt, res, vdd or temp (diagnostic only)")
     for field, value in asdict(Point()).items():
-        parser.add_argument(f"--{field.replace('_', '-')}", type=type(value), default=value)
+        # a per-node wiring field left unset takes --wiring-ff
+        kind = float if value is None else type(value)
+        parser.add_argument(f"--{field.replace('_', '-')}", type=kind, default=value)
     args = parser.parse_args(argv)
     point = Point(**{field: getattr(args, field) for field in asdict(Point())})
     diagnostics = {"ideal_clock": args.ideal_clock, "load": not args.no_load}

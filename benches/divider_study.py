@@ -24,12 +24,18 @@ BASE = Point(topology="series", tail_ma=2.5, nx=1, swing_mv=350.0, follower_ma=1
 PICK = Point(topology="series", tail_ma=2.25, nx=1, swing_mv=350.0, follower_ma=0.75, wiring_ff=3.0, bias="hot",
              output_ma=1.0, output_swing_mv=320.0)
 
+# route and load feed bars of the flip-flop and divider floorplan sketch, at 70 aF/um
+SKETCH_WIRING = {"wiring_mq_ff": 4.4, "wiring_mq_n_ff": 3.9, "wiring_sq_ff": 4.9, "wiring_sq_n_ff": 4.4}
+SKETCH_FOLLOWER_FF = 2.4
 
-def sweep() -> list[tuple[str, Point]]:
-    """Every point of the study with the axis it belongs to, first mention kept."""
+
+def sweep(axes: set[str] | None = None) -> list[tuple[str, Point]]:
+    """Every point of the study, or of the given axes, with the axis it belongs to, first mention kept."""
     points: list[tuple[str, Point]] = []
 
     def add(axis: str, point: Point) -> None:
+        if axes and axis not in axes:
+            return
         if all(point != known for _, known in points):
             points.append((axis, point))
 
@@ -75,6 +81,14 @@ def sweep() -> list[tuple[str, Point]]:
     add("output", PICK)
     add("output", Point(**{**asdict(BASE), "tail_ma": 2.0, "output_ma": 1.0, "output_swing_mv": 320.0,
                            "wiring_ff": 1.0}))
+
+    # the chosen point at the floorplan sketch's wiring
+    worst = max(SKETCH_WIRING.values())
+    add("sketch", PICK)
+    add("sketch", Point(**{**asdict(PICK), **SKETCH_WIRING, "follower_wiring_ff": SKETCH_FOLLOWER_FF}))
+    add("sketch", Point(**{**asdict(PICK), "wiring_ff": worst, "follower_wiring_ff": SKETCH_FOLLOWER_FF}))
+    add("sketch", Point(**{**asdict(PICK), **SKETCH_WIRING}))
+    add("sketch", Point(**{**asdict(PICK), "follower_wiring_ff": SKETCH_FOLLOWER_FF}))
     return points
 
 
@@ -145,6 +159,15 @@ def misses(row: dict) -> list[str]:
     return found
 
 
+def wiring_text(point: Point) -> str:
+    """Latch wiring as one value or per node (MQ, MQ_N, SQ, SQ_N), and the follower wiring if any."""
+    values = point.latch_wiring().values()
+    text = f"{point.wiring_ff:g}" if not point.node_wiring else " / ".join(f"{value:g}" for value in values)
+    if point.follower_wiring_ff:
+        text += f" and {point.follower_wiring_ff:g} on CKF"
+    return text
+
+
 def table(rows: list[dict]) -> str:
     lines = [
         "| axis | latch | tail (mA) | Nx | swing (mV) | follower (mA) | output stage (mA) | wiring (fF) | bias "
@@ -161,7 +184,7 @@ def table(rows: list[dict]) -> str:
             output = f"{point.output_ma:g} at {point.output_swing_mv or point.swing_mv:g} mV"
         lines.append(
             f"| {row['axis']} | {latch} | {tail} | {point.nx} | {point.swing_mv:g} | {point.follower_ma:g} "
-            f"| {output} | {point.wiring_ff:g} | {point.bias} | {row['fmax_typ_ghz']:g} | {row['fmax_slow_ghz']:g} | {power} "
+            f"| {output} | {wiring_text(point)} | {point.bias} | {row['fmax_typ_ghz']:g} | {row['fmax_slow_ghz']:g} | {power} "
             f"| {row['vce_max_v']:.3f} | {row['vbc_max_v']:.3f} "
             f"| {row['swing_min_mv']:.0f} to {row['swing_max_mv']:.0f} | {', '.join(row['misses']) or 'none'} |")
     return "\n".join(lines) + "\n"
@@ -196,7 +219,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--axis", action="append", help="run only these axes")
     args = parser.parse_args(argv)
 
-    points = [(axis, point) for axis, point in sweep() if not args.axis or axis in args.axis]
+    unknown = set(args.axis or ()) - {axis for axis, _ in sweep()}
+    if unknown:
+        parser.error(f"no axis {', '.join(sorted(unknown))}")
+    points = sweep(set(args.axis or ()))
     tasks = [("static", point, "", str(args.folder), {}) for _, point in points]
     tasks += [("fmax", point, corner, str(args.folder), {}) for _, point in points for corner in divider.CORNERS]
     if not args.axis:

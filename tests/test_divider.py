@@ -44,6 +44,40 @@ def test_divider_netlist_follows_the_point():
     assert "XSQ5 SED CKF_N ST VEE npn13G2 Nx=1" in swapped
 
 
+def wiring(point: Point) -> dict[str, str]:
+    lines = divider.divider_subckt(point).splitlines()
+    return {line.split()[1]: line.split()[3] for line in lines if line.startswith("CW")}
+
+
+def test_wiring_per_node_and_on_the_followers():
+    point = Point(output_ma=1.0, wiring_mq_ff=4.4, wiring_mq_n_ff=3.9, wiring_sq_ff=4.9, wiring_sq_n_ff=4.4,
+                  follower_wiring_ff=2.4)
+    assert wiring(point) == {"MQ": "4.4f", "MQ_N": "3.9f", "SQ": "4.9f", "SQ_N": "4.4f", "CKF": "2.4f",
+                             "CKF_N": "2.4f"}
+    # without an output stage the slave's nodes are the pins
+    assert wiring(Point(wiring_sq_n_ff=4.9, follower_wiring_ff=2.4)) == {
+        "MQ": "3f", "MQ_N": "3f", "Q": "3f", "Q_N": "4.9f", "CKF": "2.4f", "CKF_N": "2.4f"}
+    assert wiring(Point(wiring_ff=0.0, wiring_mq_ff=1.0)) == {"MQ": "1f"}
+    assert wiring(Point(wiring_ff=0.0)) == {}
+
+
+@pytest.mark.parametrize("field", ["wiring_ff", "wiring_mq_ff", "wiring_mq_n_ff", "wiring_sq_ff", "wiring_sq_n_ff",
+                                   "follower_wiring_ff"])
+def test_negative_wiring_raises(field):
+    divider.divider_subckt(Point(**{field: 0.0}))
+    with pytest.raises(ValueError, match="wiring"):
+        divider.divider_subckt(Point(**{field: -0.001}))
+    with pytest.raises(ValueError, match="wiring"):
+        divider.divider_subckt(Point(**{field: float("nan")}))
+
+
+def test_names_of_earlier_points_unchanged():
+    assert Point().name == "series_2p5ma_nx1_350mv_ef1ma_3ff_vbe"
+    assert divider_study.PICK.name == "series_2p25ma_nx1_350mv_ef0p75ma_3ff_hot_out1ma_320mv"
+    assert Point(follower_wiring_ff=2.4).name == "series_2p5ma_nx1_350mv_ef1ma_3ff_vbe_ckf2p4ff"
+    assert Point(wiring_sq_ff=4.9).name == "series_2p5ma_nx1_350mv_ef1ma_mq3_mqn3_sq4p9_sqn3ff_vbe"
+
+
 def test_degenerated_hold_pair():
     lines = divider.divider_subckt(Point(topology="degenerated", hold_re_ohm=50.0)).splitlines()
     assert "XMQ3 MQ_N MQ MEH3 VEE npn13G2 Nx=1" in lines
@@ -128,9 +162,24 @@ def test_incomplete_results_raise():
 def test_sweep_covers_the_axes():
     points = divider_study.sweep()
     axes = {axis for axis, _ in points}
-    assert axes == {"probe", "bias", "tail", "swing", "follower", "wiring", "topology", "power", "output"}
+    assert axes == {"probe", "bias", "tail", "swing", "follower", "wiring", "topology", "power", "output", "sketch"}
     assert len({point for _, point in points}) == len(points)
     assert {point.bias for _, point in points} == {"vbe", "hot"}
+    assert ("output", divider_study.PICK) in points and ("sketch", divider_study.PICK) not in points
+
+
+def test_sketch_axis_on_its_own():
+    points = [point for _, point in divider_study.sweep({"sketch"})]
+    assert len(points) == 5 and points[0] == divider_study.PICK
+    assert {divider_study.wiring_text(point) for point in points} == {
+        "3", "4.4 / 3.9 / 4.9 / 4.4 and 2.4 on CKF", "4.9 and 2.4 on CKF", "4.4 / 3.9 / 4.9 / 4.4",
+        "3 and 2.4 on CKF"}
+    wiring_fields = {"wiring_ff", "follower_wiring_ff", *divider.NODE_WIRING.values()}
+
+    def rest(point):
+        return {key: value for key, value in divider_study.asdict(point).items() if key not in wiring_fields}
+
+    assert all(rest(point) == rest(divider_study.PICK) for point in points)
 
 
 # one schematic run judged two ways

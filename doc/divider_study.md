@@ -10,7 +10,7 @@ The static divide-by-2 is two CML latches in a loop. The master's clock pair tak
 |---|---|
 | stimulus | differential sine, 400 mV peak to peak, centred at VCC − 0.15 V |
 | input | one `cml_buf_1` from its CDL, driving the divider's CK and CK_N |
-| divider | two latches, two clock followers and, on some points, an output stage, with a capacitor to VEE on each of the four latch nodes for the wiring |
+| divider | two latches, two clock followers and, on some points, an output stage, with a capacitor to VEE for the wiring on each of the four latch nodes and, on some points, on both clock follower nodes |
 | load | one `cml_buf_1` on Q and Q_N |
 | bias | the `cml_bias_1` schematic on VB, either the VBE/R cell as it was or the cell with its ΔVBE/R part |
 | supply | the divider on its own VCC source, which gives its power |
@@ -107,10 +107,40 @@ The arrangement of the fastest bipolar dividers, with emitter followers inside t
 
 Each femtofarad on the latch nodes costs about 1 GHz at the slow corner and 2 GHz at the typical corner (1 fF to 5 fF on the plain latch, and 1 fF against 3 fF on the output-stage point with 2.0 mA latches). The design point is quoted at 3 fF per latch node, so the latch layout has 3 fF per node for everything that extraction adds outside the devices: the route between the latches, the load feed bars and the coupling between the pins of a pair. On `cml_buf_1` the extracted output capacitance is 1.4 fF per pin, of which 1.1 fF is the load feed bars, so the drawn route between the two latches gets about 1.5 fF per node. A layout that stays at 1 fF in all would gain a divider with the output stage about 3 GHz at the slow corner and 5 GHz at the typical corner.
 
+## Wiring of the floorplan sketch
+
+Before the latch and flip-flop are drawn, the flip-flop and divider floorplan was sketched and its route lengths were turned into capacitance, so that the chosen point is quoted at the wiring the layout will have and not only at the 3 fF budget. The sketch is 120 sites (57.60 µm) wide, eight HBT columns of 6.72 µm and a 3.84 µm middle column for the two follower pull-downs. In the upper tier the master's Q3, Q4, Q1 and Q2 sit left of the pull-downs, and the slave mirrors them on the right. In the lower tier the master's Q7, Q6, Q5 and F1 sit on the left, and F2 and the slave's Q5, Q6 and Q7 on the right. The loads are placed above the upper tier and each RE under its tail. The divider's output stage (13.44 µm, drawn as `cml_buf_1`) is placed right of the slave. Each route is taken at 70 aF/µm, within the 65 to 73 aF/µm that the kit's Magic rules give for minimum-width Metal2 and Metal3, and the load feed bars at the 1.1 fF of the extracted `cml_buf_1`.
+
+| node | route (µm) | route (fF) | load feed bars (fF) | total (fF) |
+|---|---|---|---|---|
+| MQ_N | 40 | 2.8 | 1.1 | 3.9 |
+| MQ | 48 | 3.3 | 1.1 | 4.4 |
+| SQ | 48 + 7 to the output stage | 3.8 | 1.1 | 4.9 |
+| SQ_N | 40 + 7 to the output stage | 3.3 | 1.1 | 4.4 |
+| CKF | 34 | 2.4 | none | 2.4 |
+| CKF_N | 34 | 2.4 | none | 2.4 |
+
+The bench puts each total on its node as a capacitor to VEE. The latch nodes take `--wiring-mq-ff`, `--wiring-mq-n-ff`, `--wiring-sq-ff` and `--wiring-sq-n-ff`, each of which falls back to `--wiring-ff` when it is not given, and `--follower-wiring-ff` goes on both CKF and CKF_N. The study's `sketch` axis runs the chosen point at five wirings: the study's 3 fF on every latch node, the sketch, the sketch's worst node (4.9 fF) on every latch node, and the sketch's latch and follower parts each on their own. The table below was made by `.venv/bin/python benches/divider_study.py --folder build/study_sketch --jobs 5 --axis sketch` at commit 75c6016, with the bench's per-node and follower wiring uncommitted on top of it, in 302 s on five workers. The first row is the chosen point as the study's table at commit 41617b6 gives it.
+
+| wiring on MQ, MQ_N, SQ, SQ_N (fF) | wiring on CKF, CKF_N (fF) | fmax tt (GHz) | fmax ss (GHz) | power tt (mW) | VCE max (V) | VBC max (V) | static swing (mV) |
+|---|---|---|---|---|---|---|---|
+| 3, 3, 3, 3 (study at 41617b6) | none | 105.625 | 70 | 21.6 | 1.294 | 0.371 | 300 to 370 |
+| 3, 3, 3, 3 | none | 105.625 | 70 | 21.5 | 1.295 | 0.369 | 305 to 369 |
+| 4.4, 3.9, 4.9, 4.4 (sketch) | 2.4 | 101.25 | 67.8125 | 21.5 | 1.295 | 0.369 | 305 to 369 |
+| 4.9 on every node | 2.4 | 100 | 67.1875 | 21.5 | 1.295 | 0.369 | 305 to 369 |
+| 4.4, 3.9, 4.9, 4.4 | none | 102.5 | 68.125 | 21.5 | 1.295 | 0.369 | 305 to 369 |
+| 3, 3, 3, 3 | 2.4 | 104.375 | 69.375 | 21.5 | 1.295 | 0.369 | 305 to 369 |
+
+On today's bench, which sizes RE from the kit model's VBE table, the chosen point reaches the study's 105.6 GHz and 70.0 GHz again. Its power is 0.1 mW lower and its static swing starts 5 mV higher. The wiring moves neither the power nor the static figures, because the static states are read with the clock still. Every point misses only the fmax row, at the slow corner.
+
+At the sketch's wiring the chosen point reaches 101.25 GHz typical and 67.8 GHz slow, 4.4 GHz and 2.2 GHz under the study's quote, and most of that is the latch nodes. The sketch puts 1.4 fF more on each latch node than 3 fF on average, and that alone costs 3.1 GHz at typical and 1.9 GHz at slow, or 2.2 GHz and 1.3 GHz per fF. Going from 3 fF to 4.9 fF on every node with the followers loaded gives 2.3 GHz and 1.15 GHz per fF. Both agree with the study's 2 GHz and 1 GHz per fF. The follower nodes cost much less. 2.4 fF on each costs 1.25 GHz at typical, with the study's latch wiring and with the sketch's alike, which is 0.5 GHz per fF. At the slow corner it costs 0.6 GHz with the study's latch wiring and 0.3 GHz with the sketch's, 0.1 GHz to 0.3 GHz per fF, which is one or two steps of the search's last bisection (0.3 GHz). A femtofarad on the followers is therefore worth about a quarter of one on the latch nodes at typical and a fifth or less at slow. As a check, `.venv/bin/python benches/divider.py --folder build/study_sketch/cli` at the chosen point with `--follower-wiring-ff 3` gives 104.062 GHz at `--corner typ` and 69.375 GHz at `--corner slow` (99 s and 105 s). That run was at commit 4f3a047, with the same uncommitted bench, and nothing that the bench reads differs from 75c6016.
+
+The extracted divider is measured against the sketch's row, so that a shortfall points at the layout and not at the sketch. Note that the sketch's capacitance is all to VEE. Coupling between the two nodes of a pair, which the differential signal sees about doubled, is not in it, and only extraction will show it.
+
 ## The swapped clock
 
 With the slave's clock pair swapped, both latches are transparent together and the loop runs as a ring while the clock is low. A schematic run at 60 GHz on the plan's latch (2 mA, 300 mV, the VBE/R bias) locks to the clock and passes the rate rule, with 16 output periods, 231 mV and a spread of 0.001 period. It fails at 40 GHz (`tests/test_divider.py::test_swapped_slave_clock_fails`) and at 78 GHz, where the count and phase both fail. The search starts at 40 GHz, so it reports 0 GHz for this divider, and the low-frequency row catches it too.
 
 ## Not covered
 
-The phase rule holds each edge to the window's mean, not to its neighbours, so an output that drifts slowly against the clock (an unlocked divider within about 0.6 % of half the input frequency) can pass. The clock follower nodes carry no wiring in the bench, so their budget is not set here. The power row's own bench, at 0.9 times fmax from the divider's own source, comes with `cml_div2_1`, and the power above is the typical search's highest passing run. Mismatch and the VB droop of a full row are not in the bench. The study runs on the schematic only, so the layout must hold the wiring budget and the extracted divider is judged again by its rate bench.
+The phase rule holds each edge to the window's mean, not to its neighbours, so an output that drifts slowly against the clock (an unlocked divider within about 0.6 % of half the input frequency) can pass. The clock follower nodes carry wiring only on the sketch's points. The power row's own bench, at 0.9 times fmax from the divider's own source, comes with `cml_div2_1`, and the power above is the typical search's highest passing run. Mismatch and the VB droop of a full row are not in the bench. The study runs on the schematic only, so the layout must hold the wiring budget and the extracted divider is judged again by its rate bench.
