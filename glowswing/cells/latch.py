@@ -23,16 +23,27 @@ DEVICE_HEIGHT = buf.DEVICE_HEIGHT
 WIRE_SPACE = buf.WIRE_SPACE
 NARROW_ENCLOSURE = buf.NARROW_ENCLOSURE
 
-# Metal3 tracks of the latch nodes above the upper tier, one per node, and of the clock
-# follower nodes under the lower tier's bases
-NODE_TRACK_Y = (16.10, 16.64, 17.18, 17.72)
-CLOCK_TRACK_Y = {"upper": 5.06, "lower": 4.50}
-TRACK_WIDTH = 0.3
+# Metal3 of the latch nodes. Each node's load current runs in a wide bar of its own band above
+# the upper tier, the Q_N bars low and the Q bars high, so that the two nodes of a latch never run
+# side by side. The flip-flop's master-to-slave routes take a thin band between them and the band
+# between the tiers, one node each, for the same reason.
+N_BAND = (16.10, 17.45)
+P_BAND = (19.35, 20.70)
+THIN_BAND = (17.70, 18.00)
+INTER_BAND = (9.75, 10.05)
+THIN_WIDTH = 0.3
 
-# base taps beside a device, and the input routes under the lower tier
+# clock follower tracks under the lower tier, CKF low and CKF_N high, 1.3 um apart
+CLOCK_TRACK_Y = {"ckf": 2.90, "ckf_n": 4.50}
+TONGUE_BOTTOM = 4.50
+
+# base taps beside a device, and the clock input routes under the lower tier
 TAP_OFFSET = 1.2
 TAP_WIDTH = 0.3
-CLOCK_ROUTE_Y = {"metal3": 2.8, "metal2": 2.2}
+
+# a tap that rises past the load's bottom bar, which is 3.6 um wide over its collector
+CLEAR_TAP_OFFSET = 2.05
+CLOCK_ROUTE_Y = 2.20
 
 # the flip-flop's data inputs run on Metal3 under the upper tier's bases, one level each
 DATA_ROUTE_Y = (12.30, 11.76)
@@ -102,14 +113,15 @@ def sizing(nx: int, tail_ma: float, swing_mv: float, follower_ma: float) -> Sizi
 
 @dataclass
 class Core:
-    """Terminals of one drawn latch that the cell wires up: data and clock bases, node tracks, follower."""
+    """Terminals of one drawn latch that the cell wires up."""
     q1: HbtTerminals
     q2: HbtTerminals
     q5: HbtTerminals
     q6: HbtTerminals
     follower: HbtTerminals
-    n_track: Box
-    p_track: Box
+    n_bar: Box
+    p_bar: Box
+    n_tap: Box
     columns: list[float]
     ties: list[Box]
     p_load: Box
@@ -124,30 +136,31 @@ class Side:
     def centre(self, index: int) -> float:
         return tech.snap(self.x0 + self.sign * (index * self.column + self.column / 2))
 
-    def box(self, xa: float, y1: float, xb: float, y2: float) -> Box:
-        return Box(min(xa, xb), min(y1, y2), max(xa, xb), max(y1, y2))
 
-
-def tiers(column: float) -> tuple[float, float]:
+def tiers() -> tuple[float, float]:
     lower = tech.snap(LOWER_TIER_BOTTOM - primitives.DEVICE_BOTTOM_UM)
     return lower, tech.snap(lower + DEVICE_HEIGHT)
 
 
-def track(level: int) -> tuple[float, float]:
-    y = NODE_TRACK_Y[level]
-    return y, tech.snap(y + TRACK_WIDTH)
+def thin(band: tuple[float, float]) -> tuple[float, float]:
+    """The lowest THIN_WIDTH of a band, where thin routes and their vias run."""
+    return band[0], tech.snap(band[0] + THIN_WIDTH)
 
 
-def via2_at(component: gf.Component, x1: float, x2: float, y: tuple[float, float]) -> None:
+def via2_at(component: gf.Component, x1: float, x2: float, y: tuple[float, float], needed_ma: float = 0.0) -> None:
     """A Via2 landing between a Metal2 wire and a Metal3 track over x1..x2."""
-    primitives.via_array(component, Box(x1, y[0], x2, y[1]), tech.VIA2, side_enclosure_um=0.055)
+    primitives.via_array(component, Box(x1, y[0], x2, y[1]), tech.VIA2, needed_ma, side_enclosure_um=0.055)
 
 
-def side_tap(component: gf.Component, device: HbtTerminals, sign: int) -> Box:
+def span(*boxes: Box) -> tuple[float, float]:
+    return min(box.x1 for box in boxes), max(box.x2 for box in boxes)
+
+
+def side_tap(component: gf.Component, device: HbtTerminals, sign: int, offset: float = TAP_OFFSET) -> Box:
     """Metal1 from a base out to one side and a Via1 there; returns the Metal2 landing."""
     base = device.base
     centre = base.center[0]
-    near = tech.snap(centre + sign * TAP_OFFSET)
+    near = tech.snap(centre + sign * offset)
     far = tech.snap(near + sign * TAP_WIDTH)
     landing = Box(min(near, far), base.y1, max(near, far), base.y2)
     rect(component, tech.METAL1, Box(min(centre, far), base.y1, max(centre, far), base.y2))
@@ -155,27 +168,21 @@ def side_tap(component: gf.Component, device: HbtTerminals, sign: int) -> Box:
     return landing
 
 
-def tongue_tap(component: gf.Component, device: HbtTerminals, bottom: float) -> Box:
-    """Metal1 from a base straight down to bottom and a Via1 there; returns the Metal2 landing."""
-    base = device.base
-    centre = base.center[0]
-    rect(component, tech.METAL1, Box(centre - 0.25, bottom, centre + 0.25, base.y1))
-    landing = Box(centre - 0.25, bottom, centre + 0.25, tech.snap(bottom + 0.4))
-    primitives.via1_array(component, landing)
-    return landing
+def riser(component: gf.Component, landing: Box, band: tuple[float, float]) -> None:
+    """A tap's Metal2 up or down to a band's thin part, with a Via2 there."""
+    level = thin(band)
+    rect(component, tech.METAL2, Box(landing.x1, min(landing.y1, level[0]), landing.x2, max(landing.y2, level[1])))
+    via2_at(component, landing.x1, landing.x2, level)
 
 
-def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[int, int],
-              states: tuple[str, str]) -> Core:
-    """One latch: hold pair, hold pair's partner, data pair over tail, clock pair and a follower slot.
+def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[str, str]) -> Core:
+    """One latch: Q3 over Q7, Q4 over Q6, Q1 over Q5 and Q2 over a follower, from the side's start.
 
-    Columns from the side's start: Q3 over Q7, Q4 over Q6, Q1 over Q5, Q2 over the follower. The two
-    latch nodes take the Metal3 tracks at levels; states name the rail states in which the Q_N and
-    the Q load carry the tail.
+    states name the rail states in which the Q_N and the Q load carry the tail.
     """
     nx = size.nx
     worst = size.values.tail_worst_ma
-    lower_y, upper_y = tiers(size.column)
+    lower_y, upper_y = tiers()
     x = [side.centre(index) for index in range(4)]
     s = side.sign
 
@@ -191,7 +198,7 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
     upper = [q3, q4, q1, q2]
     lower = [q7, q6, q5, follower]
 
-    # substrate ties joined across both tiers and all four columns
+    # substrate ties and implant joined across both tiers and all four columns
     for bottom, top in zip(lower, upper):
         for name in ("tie_left", "tie_right"):
             low, high = getattr(bottom, name), getattr(top, name)
@@ -199,8 +206,7 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
     ordered = sorted(zip(lower, upper), key=lambda pair: pair[0].base.center[0])
     for (left, left_top), (right, _) in zip(ordered, ordered[1:]):
         rect(component, tech.METAL1, Box(left.tie_right.x2, left.tie_right.y1, right.tie_left.x1, left_top.tie_left.y2))
-    for (left, _), (right, _) in zip(ordered, ordered[1:]):
-        rect(component, tech.PSD, Box(left.outline.x2, left.outline.y1, right.outline.x1, q3.outline.y2))
+        rect(component, tech.PSD, Box(left.outline.x2, left.outline.y1, right.outline.x1, left_top.outline.y2))
     outer = q7.tie_left if s > 0 else q7.tie_right
     inner = follower.tie_right if s > 0 else follower.tie_left
 
@@ -244,8 +250,8 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
     # tail node: clock pair emitters and the tail's collector on Metal3
     for terminal in (q7.collector, q6.emitter, q5.emitter):
         primitives.via_array(component, terminal, tech.VIA2, worst)
-    rect(component, tech.METAL3, side.box(q7.collector.x1 if s > 0 else q7.collector.x2, q5.emitter.y1,
-                                          q5.emitter.x2 if s > 0 else q5.emitter.x1, q5.emitter.y2))
+    left, right = span(q7.collector, q5.emitter)
+    rect(component, tech.METAL3, Box(left, q5.emitter.y1, right, q5.emitter.y2))
     rect(component, tech.METAL3, Box(q7.collector.x1, q7.emitter.y1, q7.collector.x2, q7.collector.y2))
 
     # clock pair collectors up to the emitters of the pairs they steer
@@ -253,11 +259,11 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
         rect(component, tech.METAL2, Box(low.collector.x1, low.collector.y2, low.collector.x2, high.emitter.y1))
 
     # common emitters of the hold pair and of the data pair
-    for left, right in ((q3, q4), (q1, q2)):
-        primitives.via_array(component, left.emitter, tech.VIA2, worst)
-        primitives.via_array(component, right.emitter, tech.VIA2, worst)
-        rect(component, tech.METAL3, Box(min(left.emitter.x1, right.emitter.x1), left.emitter.y1,
-                                         max(left.emitter.x2, right.emitter.x2), left.emitter.y2))
+    for one, other in ((q3, q4), (q1, q2)):
+        primitives.via_array(component, one.emitter, tech.VIA2, worst)
+        primitives.via_array(component, other.emitter, tech.VIA2, worst)
+        left, right = span(one.emitter, other.emitter)
+        rect(component, tech.METAL3, Box(left, one.emitter.y1, right, one.emitter.y2))
 
     # loads over the data pair, fed straight up from its collectors
     load = size.load
@@ -274,25 +280,29 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, levels: tuple[i
         rect(component, tech.METAL2, Box(top.x1, top.y1, top.x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE))
         template.upper_join(component, "VCC", (top.x1, top.x2), worst, {state: size.tail_ma})
 
-    # latch nodes: Q_N on q3 and q1 collectors and q4's base, Q on q4 and q2 collectors and q3's base
-    n_track, p_track = track(levels[0]), track(levels[1])
-    for device, level in ((q3, n_track), (q4, p_track)):
-        rect(component, tech.METAL2, Box(device.collector.x1, device.collector.y2, device.collector.x2, level[1]))
-    for device, level in ((q3, n_track), (q4, p_track), (q1, n_track), (q2, p_track)):
-        via2_at(component, device.collector.x1, device.collector.x2, level)
-    taps = {}
-    for device, level in ((q4, n_track), (q3, p_track)):
-        landing = side_tap(component, device, s)
-        rect(component, tech.METAL2, Box(landing.x1, landing.y1, landing.x2, level[1]))
-        via2_at(component, landing.x1, landing.x2, level)
-        taps[id(device)] = landing
-    n_x = [q3.collector.x1, q3.collector.x2, q1.collector.x1, q1.collector.x2, taps[id(q4)].x1, taps[id(q4)].x2]
-    p_x = [q4.collector.x1, q4.collector.x2, q2.collector.x1, q2.collector.x2, taps[id(q3)].x1, taps[id(q3)].x2]
-    n_box = rect(component, tech.METAL3, Box(min(n_x), n_track[0], max(n_x), n_track[1]))
-    p_box = rect(component, tech.METAL3, Box(min(p_x), p_track[0], max(p_x), p_track[1]))
-    p_load = Box(min(ends["p"].bottom.x1, ends["p"].top.x1), ends["p"].bottom.y1,
-                 max(ends["p"].bottom.x2, ends["p"].top.x2), ends["p"].top.y2)
-    return Core(q1, q2, q5, q6, follower, n_box, p_box, x, [outer, inner], p_load)
+    # Q_N: the hold collector's current along the low bar into the Q_N load, and Q4's base
+    rect(component, tech.METAL2, Box(q3.collector.x1, q3.collector.y2, q3.collector.x2, N_BAND[1]))
+    for device in (q3, q1):
+        via2_at(component, device.collector.x1, device.collector.x2, N_BAND, worst)
+    left, right = span(q3.collector, q1.collector)
+    n_bar = rect(component, tech.METAL3, Box(left, N_BAND[0], right, N_BAND[1]))
+    n_tap = side_tap(component, q4, s)
+    riser(component, n_tap, N_BAND)
+
+    # Q: the hold collector's current along the high bar over the loads into the Q load, and Q3's base
+    p_bottom = ends["p"].bottom
+    rect(component, tech.METAL2, Box(q4.collector.x1, q4.collector.y2, q4.collector.x2, P_BAND[1]))
+    rect(component, tech.METAL2, Box(q2.collector.x1, p_bottom.y2, q2.collector.x2, P_BAND[1]))
+    for device in (q4, q2):
+        via2_at(component, device.collector.x1, device.collector.x2, P_BAND, worst)
+    left, right = span(q4.collector, q2.collector)
+    p_bar = rect(component, tech.METAL3, Box(left, P_BAND[0], right, P_BAND[1]))
+    p_tap = side_tap(component, q3, s)
+    riser(component, p_tap, P_BAND)
+    rect(component, tech.METAL3, Box(min(p_tap.x1, p_bar.x1), P_BAND[0], max(p_tap.x2, p_bar.x2), thin(P_BAND)[1]))
+
+    p_load = Box(min(p_bottom.x1, ends["p"].top.x1), p_bottom.y1, max(p_bottom.x2, ends["p"].top.x2), ends["p"].top.y2)
+    return Core(q1, q2, q5, q6, follower, n_bar, p_bar, n_tap, x, [outer, inner], p_load)
 
 
 def tie_to_rail(component: gf.Component, sites: int, tie: Box) -> None:
@@ -336,23 +346,38 @@ def vcc_leg(component: gf.Component, device: HbtTerminals, x1: float, x2: float,
     template.upper_join(component, "VCC", (x1, x2), size.values.follower_worst_ma, size.follower_ma)
 
 
-def follower_emitter(component: gf.Component, device: HbtTerminals, level: float) -> None:
-    """A follower's emitter down to its clock track on Metal3."""
-    primitives.via_array(component, device.emitter, tech.VIA2)
-    rect(component, tech.METAL3, Box(device.emitter.x1, level, device.emitter.x2, device.emitter.y2))
+def follower_emitter(component: gf.Component, device: HbtTerminals, track_y: float) -> None:
+    """A follower's emitter straight down on Metal2 to its clock track."""
+    emitter = device.emitter
+    rect(component, tech.METAL2, Box(emitter.x1, track_y, emitter.x2, emitter.y1))
+    via2_at(component, emitter.x1, emitter.x2, (track_y, tech.snap(track_y + THIN_WIDTH)))
 
 
-def clock_tap(component: gf.Component, device: HbtTerminals, level: float, sign: int) -> float:
-    """A clock pair base down to its clock track: Metal1 tongue, Via1, a Metal2 step, Via2; returns x."""
-    landing = tongue_tap(component, device, level)
-    centre = landing.center[0]
+def follower_base(component: gf.Component, device: HbtTerminals, sign: int) -> Box:
+    """A follower's base out to one side and down to the clock input routes; returns the Metal2."""
+    landing = side_tap(component, device, sign)
+    return rect(component, tech.METAL2, Box(landing.x1, CLOCK_ROUTE_Y, landing.x2, landing.y2))
+
+
+def clock_tap(component: gf.Component, device: HbtTerminals, track_y: float, sign: int) -> float:
+    """A clock pair's base down to its follower track; returns the x of the Via2."""
+    base = device.base
+    centre = base.center[0]
+    rect(component, tech.METAL1, Box(centre - 0.25, TONGUE_BOTTOM, centre + 0.25, base.y1))
+    landing = Box(centre - 0.25, TONGUE_BOTTOM, centre + 0.25, tech.snap(TONGUE_BOTTOM + 0.4))
+    primitives.via1_array(component, landing)
+    level = (track_y, tech.snap(track_y + THIN_WIDTH))
+    if track_y < TONGUE_BOTTOM:
+        rect(component, tech.METAL2, Box(landing.x1, track_y, landing.x2, landing.y2))
+        via2_at(component, landing.x1, landing.x2, level)
+        return centre
     far = tech.snap(centre + sign * 0.9)
-    rect(component, tech.METAL2, Box(min(landing.x1, far - 0.25), level, max(landing.x2, far + 0.25), landing.y2))
-    via2_at(component, far - 0.25, far + 0.25, (level, tech.snap(level + TRACK_WIDTH)))
+    rect(component, tech.METAL2, Box(min(landing.x1, far - 0.25), landing.y1, max(landing.x2, far + 0.25), landing.y2))
+    via2_at(component, far - 0.25, far + 0.25, level)
     return far
 
 
-def pulldown(component: gf.Component, x: float, size: Sizing, level: float) -> Box:
+def pulldown(component: gf.Component, x: float, size: Sizing, track_y: float) -> Box:
     """A follower's pull-down strip standing on the VEE rail, its upper end brought down to its clock track."""
     strip = size.pulldown
     ends = primitives.add_strips(component, x, PULLDOWN_BODY_Y, strip)
@@ -360,33 +385,71 @@ def pulldown(component: gf.Component, x: float, size: Sizing, level: float) -> B
                                      ends.bottom.x2, ends.bottom.y2))
     template.upper_join(component, "VEE", (ends.bottom.x1, ends.bottom.x2), size.values.follower_worst_ma,
                         size.follower_ma)
-    rect(component, tech.METAL2, Box(ends.top.x1, level, ends.top.x2, ends.top.y2))
-    via2_at(component, ends.top.x1, ends.top.x2, (level, tech.snap(level + TRACK_WIDTH)))
+    rect(component, tech.METAL2, Box(ends.top.x1, track_y, ends.top.x2, ends.top.y2))
+    via2_at(component, ends.top.x1, ends.top.x2, (track_y, tech.snap(track_y + THIN_WIDTH)))
     return ends.outline
 
 
-def input_pin(component: gf.Component, name: str, track_index: int, landing: Box) -> None:
-    """A pin on its track beside a base tap's landing, joined to it on Metal2."""
+def pulldowns(component: gf.Component, size: Sizing, gap_x: float, gap: float, f1: HbtTerminals,
+              f2: HbtTerminals) -> tuple[float, float]:
+    """Both pull-downs in the gap column; returns the x of the CKF and the CKF_N strip."""
+    strip = size.pulldown
+    first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
+    second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
+    if (first - 0.2 < f1.outline.x2 + primitives.PSD_SPACE_UM - 1e-9
+            or second + strip.width_um + 0.2 > f2.outline.x1 - primitives.PSD_SPACE_UM + 1e-9):
+        raise ValueError("the pull-downs crowd the followers")
+    pulldown(component, first, size, CLOCK_TRACK_Y["ckf"])
+    pulldown(component, second, size, CLOCK_TRACK_Y["ckf_n"])
+    return first, second
+
+
+def clock_track(component: gf.Component, name: str, xs: list[float]) -> None:
+    y = CLOCK_TRACK_Y[name]
+    rect(component, tech.METAL3, Box(min(xs) - 0.25, y, max(xs) + 0.25, tech.snap(y + THIN_WIDTH)))
+
+
+def pin_over(component: gf.Component, name: str, track_index: int, level: tuple[float, float],
+             reach: Box | None = None) -> None:
+    """A Metal2 pin on its track joined by a Via2 to a Metal3 level, which is drawn out to it from reach."""
+    x = template.track_x(track_index)
+    if reach is not None:
+        rect(component, tech.METAL3, Box(min(reach.x1, x - 0.25), level[0], max(reach.x2, x + 0.25), level[1]))
+    via2_at(component, tech.snap(x - 0.15), tech.snap(x + 0.15), level)
+    middle = (level[0] + level[1]) / 2
+    template.signal_pin(component, name, track_index, (tech.snap(middle - 0.4), tech.snap(middle + 0.4)))
+
+
+def pin_beside(component: gf.Component, name: str, track_index: int, wire: Box, y: tuple[float, float]) -> None:
+    """A Metal2 pin on its track, joined on Metal2 at y to a wire."""
     x = template.track_x(track_index)
     half = template.METAL2_MIN_WIDTH / 2
-    rect(component, tech.METAL2, Box(min(landing.x1, x - half), landing.y1, max(landing.x2, x + half), landing.y2))
-    middle = landing.center[1]
-    template.signal_pin(component, name, track_index, (tech.snap(middle - 0.5), tech.snap(middle + 0.5)))
+    rect(component, tech.METAL2, Box(min(wire.x1, x - half), y[0], max(wire.x2, x + half), y[1]))
+    template.signal_pin(component, name, track_index, (tech.snap(max(y[0], template.PIN_Y[0])),
+                                                       tech.snap(max(y[0], template.PIN_Y[0]) + 0.8)))
 
 
-def output_pin(component: gf.Component, name: str, track_index: int, level: Box) -> None:
-    """A pin on its track over a node's Metal3 track, joined by a Via2."""
-    x = template.track_x(track_index)
-    half = template.METAL2_MIN_WIDTH / 2
-    rect(component, tech.METAL3, Box(min(level.x1, x - 0.25), level.y1, max(level.x2, x + 0.25), level.y2))
-    via2_at(component, tech.snap(x - 0.15), tech.snap(x + 0.15), (level.y1, level.y2))
-    template.signal_pin(component, name, track_index, (tech.snap(level.y1 - 0.2), tech.snap(level.y2 + 0.3)))
+def symmetric_tracks(centre: float, sites: int, offset: float) -> tuple[int, int]:
+    """The two tracks nearest offset um either side of the centre line, symmetric about it."""
+    inner = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH - 0.5)
+    steps = round(offset / template.TRACK_PITCH - 0.5)
+    left, right = inner - steps, inner + 1 + steps
+    if left < 0 or right >= sites or right - left < 3:
+        raise ValueError(f"no symmetric pair of tracks {offset} um from the centre line")
+    return left, right
 
 
-def check_width(component: gf.Component, width: float, what: str) -> None:
+def finish(component: gf.Component, size: Sizing, width: float, what: str) -> gf.Component:
     extent = component.dbbox()
     if extent.left < -1e-9 or extent.right > width + 1e-9:
         raise ValueError(f"{what} draws outside the cell's {width} um")
+    component.info["re_ohm"] = round(size.degeneration.r_ohm, 3)
+    component.info["rl_ohm"] = round(size.load.r_ohm, 3)
+    component.info["pulldown_ohm"] = round(size.pulldown.r_ohm, 3)
+    component.info["swing_mv"] = round(size.load.r_ohm * size.tail_ma, 1)
+    if size.load.r_ohm * size.tail_ma > buf.SWING_MAX_MV + 1e-9:
+        raise ValueError(f"drawn loads of {size.load.r_ohm:.1f} ohm give {size.load.r_ohm * size.tail_ma:.1f} mV")
+    return component
 
 
 @gf.cell
@@ -405,89 +468,42 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     centre = width / 2
 
     # latch, then the pull-down column and the second follower
-    core = draw_core(component, size, Side(EDGE_MARGIN, 1, column), (0, 1), ("Q", "Q_N"))
-    lower_y, _ = tiers(column)
-    f2_x = tech.snap(EDGE_MARGIN + 4 * column + gap + column / 2)
-    f2 = primitives.add_hbt(component, f2_x, lower_y, nx)
+    core = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("Q", "Q_N"))
+    lower_y, _ = tiers()
     f1 = core.follower
+    f2 = primitives.add_hbt(component, tech.snap(EDGE_MARGIN + 4 * column + gap + column / 2), lower_y, nx)
 
-    # clock followers: F1 drives the data pair's clock, F2 the hold pair's
-    upper, lower = CLOCK_TRACK_Y["upper"], CLOCK_TRACK_Y["lower"]
-    follower_emitter(component, f1, upper)
-    follower_emitter(component, f2, lower)
+    # F1 makes CKF for the data pair's clock, F2 CKF_N for the hold pair's
+    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
+    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
     vcc_x = tech.snap(core.p_load.x1 - VCC_LEG_SPACE)
     vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
     vcc_leg(component, f2, f2.collector.x1, f2.collector.x2, size)
-    gap_x = EDGE_MARGIN + 4 * column
-    strip = size.pulldown
-    first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
-    second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
-    pulldown(component, first, size, upper)
-    pulldown(component, second, size, lower)
-    if (first - primitives.HEAD_WIDENING_UM - 0.1 < f1.outline.x2 + primitives.PSD_SPACE_UM
-            or second + strip.width_um + 0.2 > f2.outline.x1 - primitives.PSD_SPACE_UM):
-        raise ValueError("the pull-downs crowd the followers")
-
-    # clock pair bases onto the follower tracks
-    data_tap = clock_tap(component, core.q5, upper, 1)
-    hold_tap = clock_tap(component, core.q6, lower, 1)
-    track = tech.snap(upper + TRACK_WIDTH)
-    rect(component, tech.METAL3, Box(data_tap - 0.25, upper, first + strip.width_um + 0.1, track))
-    rect(component, tech.METAL3, Box(hold_tap - 0.25, lower, f2.emitter.x2, tech.snap(lower + TRACK_WIDTH)))
+    first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    clock_track(component, "ckf", [clock_tap(component, core.q5, CLOCK_TRACK_Y["ckf"], 1), first + 0.5])
+    clock_track(component, "ckf_n", [clock_tap(component, core.q6, CLOCK_TRACK_Y["ckf_n"], 1), f2.emitter.x2 - 0.25])
 
     # ties of the latch and of F2 down to the VEE rail
     for tie in (core.ties[0], f2.tie_right):
         tie_to_rail(component, sites, tie)
 
     # implant from the devices out to the cell edges
-    tier_box = Box(0.0, f2.outline.y1, width, core.q1.outline.y2)
-    rect(component, tech.PSD, Box(tier_box.x1, tier_box.y1, core.columns[0] + primitives.DEVICE_LEFT_UM, tier_box.y2))
+    rect(component, tech.PSD, Box(0.0, f2.outline.y1, core.columns[0] + primitives.DEVICE_LEFT_UM, core.q1.outline.y2))
     rect(component, tech.PSD, Box(f2.outline.x2, f2.outline.y1, width, f2.outline.y2))
 
     # frame
     template.frame(component, sites)
 
-    # pins, each pair symmetric about the centre line
-    inner = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH - 0.5)
-    pairs = {"clock": (inner - 1, inner + 2)}
-    far = [index for index in range(sites)
-           if abs(template.track_x(index) - centre) > 6.0 and abs(template.track_x(index) - centre) < 6.6]
-    left_far = max(index for index in far if template.track_x(index) < centre)
-    pairs["data"] = (left_far, 2 * inner + 1 - left_far)
-
-    # data inputs from the data pair's bases
-    left, right = pairs["data"]
-    input_pin(component, "D", left, side_tap(component, core.q1, -1))
-    input_pin(component, "D_N", right, side_tap(component, core.q2, 1))
-
-    # outputs on the node tracks
-    output_pin(component, "Q_N", left, core.n_track)
-    output_pin(component, "Q", right, core.p_track)
-
-    # clock inputs under the lower tier
-    left, right = pairs["clock"]
-    ck_x, ck_n_x = template.track_x(left), template.track_x(right)
-    route = CLOCK_ROUTE_Y["metal3"]
-    f1_tap = tongue_tap(component, f1, CLOCK_TRACK_Y["lower"])
-    rect(component, tech.METAL2, Box(f1_tap.x1, route, f1_tap.x2, f1_tap.y2))
-    via2_at(component, f1_tap.x1, f1_tap.x2, (route, tech.snap(route + TRACK_WIDTH)))
-    rect(component, tech.METAL3, Box(ck_x - 0.25, route, f1_tap.x2, tech.snap(route + TRACK_WIDTH)))
-    via2_at(component, ck_x - 0.15, ck_x + 0.15, (route, tech.snap(route + TRACK_WIDTH)))
-    template.signal_pin(component, "CK", left, (tech.snap(route - 0.3), tech.snap(route + 0.6)))
-    route = CLOCK_ROUTE_Y["metal2"]
-    f2_tap = tongue_tap(component, f2, CLOCK_TRACK_Y["lower"])
-    rect(component, tech.METAL2, Box(f2_tap.x1, route, f2_tap.x2, f2_tap.y2))
-    rect(component, tech.METAL2, Box(ck_n_x - 0.1, route, f2_tap.x2, tech.snap(route + TRACK_WIDTH)))
-    template.signal_pin(component, "CK_N", right, (template.PIN_Y[0], tech.snap(template.PIN_Y[0] + 0.8)))
-
-    check_width(component, width, f"latch at nx {nx} and tail_ma {tail_ma}")
-    component.info["re_ohm"] = round(size.degeneration.r_ohm, 3)
-    component.info["rl_ohm"] = round(size.load.r_ohm, 3)
-    component.info["pulldown_ohm"] = round(size.pulldown.r_ohm, 3)
-    component.info["swing_mv"] = round(size.load.r_ohm * tail_ma, 1)
-    if size.load.r_ohm * tail_ma > buf.SWING_MAX_MV + 1e-9:
-        raise ValueError(f"drawn loads of {size.load.r_ohm:.1f} ohm give {size.load.r_ohm * tail_ma:.1f} mV")
-    return component
+    # pins, every pair on the same two tracks symmetric about the centre line
+    left, right = symmetric_tracks(centre, sites, 6.48)
+    pin_beside(component, "D", left, side_tap(component, core.q1, -1), (core.q1.base.y1, core.q1.base.y2))
+    pin_beside(component, "D_N", right, side_tap(component, core.q2, 1), (core.q2.base.y1, core.q2.base.y2))
+    pin_over(component, "Q_N", left, thin(N_BAND))
+    pin_over(component, "Q", right, (tech.snap(P_BAND[0] + 0.25), tech.snap(P_BAND[0] + 0.55)), core.p_bar)
+    route = (CLOCK_ROUTE_Y, tech.snap(CLOCK_ROUTE_Y + THIN_WIDTH))
+    pin_beside(component, "CK", left, follower_base(component, f1, -1), route)
+    pin_beside(component, "CK_N", right, follower_base(component, f2, -1), route)
+    return finish(component, size, width, f"latch at nx {nx} and tail_ma {tail_ma}")
 
 
 @gf.cell
@@ -512,45 +528,33 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     centre = width / 2
 
     # master from the left edge, slave mirrored from the right, data pairs facing across the pull-downs
-    master = draw_core(component, size, Side(EDGE_MARGIN, 1, column), (0, 1), ("master:Q", "master:Q_N"))
-    slave = draw_core(component, size, Side(width - EDGE_MARGIN, -1, column), (2, 3), ("slave:Q", "slave:Q_N"))
+    master = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("master:Q", "master:Q_N"))
+    slave = draw_core(component, size, Side(width - EDGE_MARGIN, -1, column), ("slave:Q", "slave:Q_N"))
     f1, f2 = master.follower, slave.follower
 
-    # F1 makes CKF for the master's hold pair and the slave's data pair, F2 makes CKF_N for the others
-    upper, lower = CLOCK_TRACK_Y["upper"], CLOCK_TRACK_Y["lower"]
-    follower_emitter(component, f1, upper)
-    primitives.via_array(component, Box(f2.emitter.x1, lower, f2.emitter.x2, tech.snap(lower + TRACK_WIDTH)),
-                         tech.VIA2, side_enclosure_um=0.055)
-    rect(component, tech.METAL2, Box(f2.emitter.x1, lower, f2.emitter.x2, f2.emitter.y1))
+    # F1 makes CKF for the master's hold pair and the slave's data pair, F2 CKF_N for the others
+    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
+    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
     vcc_x = tech.snap(master.p_load.x1 - VCC_LEG_SPACE)
     vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
     vcc_x = tech.snap(slave.p_load.x2 + VCC_LEG_SPACE)
     vcc_leg(component, f2, vcc_x, tech.snap(vcc_x + VCC_LEG_WIDTH), size)
-    gap_x = EDGE_MARGIN + 4 * column
-    strip = size.pulldown
-    first = tech.snap(gap_x + gap / 2 - PULLDOWN_GAP / 2 - strip.width_um - primitives.HEAD_WIDENING_UM)
-    second = tech.snap(gap_x + gap / 2 + PULLDOWN_GAP / 2 + primitives.HEAD_WIDENING_UM)
-    if (first - primitives.HEAD_WIDENING_UM - 0.1 < f1.outline.x2 + primitives.PSD_SPACE_UM
-            or second + strip.width_um + 0.2 > f2.outline.x1 - primitives.PSD_SPACE_UM):
-        raise ValueError("the pull-downs crowd the followers")
-    pulldown(component, first, size, upper)
-    pulldown(component, second, size, lower)
+    first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    clock_track(component, "ckf", [clock_tap(component, master.q6, CLOCK_TRACK_Y["ckf"], 1),
+                                   clock_tap(component, slave.q5, CLOCK_TRACK_Y["ckf"], -1)])
+    clock_track(component, "ckf_n", [clock_tap(component, master.q5, CLOCK_TRACK_Y["ckf_n"], 1),
+                                     clock_tap(component, slave.q6, CLOCK_TRACK_Y["ckf_n"], -1)])
 
-    # clock pairs onto the follower tracks
-    taps = {
-        "ckf": [clock_tap(component, master.q6, upper, 1), clock_tap(component, slave.q5, upper, -1)],
-        "ckf_n": [clock_tap(component, master.q5, lower, 1), clock_tap(component, slave.q6, lower, -1)],
-    }
-    for name, level in (("ckf", upper), ("ckf_n", lower)):
-        rect(component, tech.METAL3, Box(min(taps[name]) - 0.25, level, max(taps[name]) + 0.25,
-                                         tech.snap(level + TRACK_WIDTH)))
-
-    # master's outputs up to the slave's data pair
-    for device, level, sign in ((slave.q2, master.n_track, -1), (slave.q1, master.p_track, -1)):
-        landing = side_tap(component, device, sign)
-        rect(component, tech.METAL2, Box(landing.x1, landing.y1, landing.x2, level.y2))
-        via2_at(component, landing.x1, landing.x2, (level.y1, level.y2))
-        rect(component, tech.METAL3, Box(level.x1, level.y1, landing.x2, level.y2))
+    # master's Q_N to the slave's D_N between the tiers, its Q to the slave's D above the upper tier
+    landing = side_tap(component, slave.q2, -1)
+    riser(component, landing, INTER_BAND)
+    riser(component, master.n_tap, INTER_BAND)
+    rect(component, tech.METAL3, Box(master.n_tap.x1, INTER_BAND[0], landing.x2, thin(INTER_BAND)[1]))
+    landing = side_tap(component, slave.q1, -1, CLEAR_TAP_OFFSET)
+    riser(component, landing, THIN_BAND)
+    collector = master.q2.collector
+    via2_at(component, collector.x1, collector.x2, thin(THIN_BAND))
+    rect(component, tech.METAL3, Box(collector.x1, THIN_BAND[0], landing.x2, thin(THIN_BAND)[1]))
 
     # ties of both latches down to the VEE rail
     for tie in (master.ties[0], slave.ties[0]):
@@ -566,47 +570,27 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     template.frame(component, sites)
 
     # pins, each pair symmetric about the centre line
-    inner = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH - 0.5)
-    pairs = {"clock": (inner - 1, inner + 2), "data": (inner - 4, inner + 5), "output": (inner - 3, inner + 4)}
+    clock = symmetric_tracks(centre, sites, 2.64)
+    output = symmetric_tracks(centre, sites, 1.68)
+    data = symmetric_tracks(centre, sites, 2.16)
 
     # data inputs on Metal3 routes under the master's data pair bases
-    for device, name, track_index, route in ((master.q1, "D", pairs["data"][0], DATA_ROUTE_Y[0]),
-                                             (master.q2, "D_N", pairs["data"][1], DATA_ROUTE_Y[1])):
+    for device, name, track_index, route in ((master.q1, "D", data[0], DATA_ROUTE_Y[0]),
+                                             (master.q2, "D_N", data[1], DATA_ROUTE_Y[1])):
         landing = side_tap(component, device, 1)
-        level = (route, tech.snap(route + TRACK_WIDTH))
-        rect(component, tech.METAL2, Box(landing.x1, route, landing.x2, landing.y2))
-        via2_at(component, landing.x1, landing.x2, level)
-        x = template.track_x(track_index)
-        rect(component, tech.METAL3, Box(landing.x1, route, x + 0.25, level[1]))
-        via2_at(component, x - 0.15, x + 0.15, level)
-        template.signal_pin(component, name, track_index, (tech.snap(route - 0.2), tech.snap(route + 0.55)))
+        level = (route, tech.snap(route + THIN_WIDTH))
+        riser(component, landing, (route, route + THIN_WIDTH))
+        pin_over(component, name, track_index, level, landing)
 
-    # outputs on the slave's node tracks
-    output_pin(component, "Q_N", pairs["output"][0], slave.n_track)
-    output_pin(component, "Q", pairs["output"][1], slave.p_track)
+    # outputs from the slave's bars
+    pin_over(component, "Q_N", output[0], thin(N_BAND), slave.n_bar)
+    pin_over(component, "Q", output[1], (tech.snap(P_BAND[0] + 0.25), tech.snap(P_BAND[0] + 0.55)), slave.p_bar)
 
     # clock inputs under the lower tier
-    left, right = pairs["clock"]
-    ck_x, ck_n_x = template.track_x(left), template.track_x(right)
-    route = CLOCK_ROUTE_Y["metal3"]
-    f1_tap = tongue_tap(component, f1, lower)
-    rect(component, tech.METAL2, Box(f1_tap.x1, route, f1_tap.x2, f1_tap.y2))
-    via2_at(component, f1_tap.x1, f1_tap.x2, (route, tech.snap(route + TRACK_WIDTH)))
-    rect(component, tech.METAL3, Box(f1_tap.x1, route, ck_x + 0.25, tech.snap(route + TRACK_WIDTH)))
-    via2_at(component, ck_x - 0.15, ck_x + 0.15, (route, tech.snap(route + TRACK_WIDTH)))
-    template.signal_pin(component, "CK", left, (tech.snap(route - 0.3), tech.snap(route + 0.6)))
-    route = CLOCK_ROUTE_Y["metal2"]
-    f2_tap = side_tap(component, f2, 1)
-    rect(component, tech.METAL2, Box(f2_tap.x1, route, f2_tap.x2, f2_tap.y2))
-    rect(component, tech.METAL2, Box(ck_n_x - 0.1, route, f2_tap.x2, tech.snap(route + TRACK_WIDTH)))
-    template.signal_pin(component, "CK_N", right, (template.PIN_Y[0], tech.snap(template.PIN_Y[0] + 0.8)))
-
-    check_width(component, width, f"flip-flop at nx {nx} and tail_ma {tail_ma}")
-    component.info["re_ohm"] = round(size.degeneration.r_ohm, 3)
-    component.info["rl_ohm"] = round(size.load.r_ohm, 3)
-    component.info["pulldown_ohm"] = round(size.pulldown.r_ohm, 3)
-    component.info["swing_mv"] = round(size.load.r_ohm * tail_ma, 1)
-    return component
+    route = (CLOCK_ROUTE_Y, tech.snap(CLOCK_ROUTE_Y + THIN_WIDTH))
+    pin_beside(component, "CK", clock[0], follower_base(component, f1, 1), route)
+    pin_beside(component, "CK_N", clock[1], follower_base(component, f2, -1), route)
+    return finish(component, size, width, f"flip-flop at nx {nx} and tail_ma {tail_ma}")
 
 
 @gf.cell
