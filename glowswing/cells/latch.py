@@ -23,15 +23,18 @@ DEVICE_HEIGHT = buf.DEVICE_HEIGHT
 WIRE_SPACE = buf.WIRE_SPACE
 NARROW_ENCLOSURE = buf.NARROW_ENCLOSURE
 
-# Metal3 of the latch nodes. Each node's load current runs in a wide bar of its own band above
-# the upper tier, the Q_N bars low and the Q bars high, so that the two nodes of a latch never run
-# side by side. The flip-flop's master-to-slave routes take a thin band between them and the band
-# between the tiers, one node each, for the same reason.
-N_BAND = (16.10, 17.45)
-P_BAND = (19.35, 20.70)
-THIN_BAND = (17.70, 18.00)
-INTER_BAND = (9.75, 10.05)
+# Each latch node's two collectors stand side by side under its load, so that their current runs in
+# the load's own Metal2 bar. The thin routes that join bases to the nodes take Metal3 bands above the
+# upper tier, one band each wherever two routes would run side by side, and the data pair's common
+# emitter, whose two devices stand at the ends of the latch, crosses in a wide bar between the tiers.
+# The flip-flop's bands are ordered so that the two nodes of a latch are never neighbours, and the
+# longest route, the master's Q to the slave's far edge, runs highest.
+BAND = {"sn": 16.10, "mn": 16.95, "sp": 17.80, "mp": 18.65}
+
+# the hold pair's common emitter covers the lower part of each emitter only, away from its collector
+HOLD_EMITTER_HEIGHT = 1.15
 THIN_WIDTH = 0.3
+EMITTER_BAND = (9.10, 10.45)
 
 # clock follower tracks under the lower tier, CKF low and CKF_N high, 1.3 um apart
 CLOCK_TRACK_Y = {"ckf": 2.90, "ckf_n": 4.50}
@@ -41,27 +44,31 @@ TONGUE_BOTTOM = 4.50
 TAP_OFFSET = 1.2
 TAP_WIDTH = 0.3
 
-# a tap that rises past the load's bottom bar, which is 3.6 um wide over its collector
-CLEAR_TAP_OFFSET = 2.05
+# a base tap that joins a latch node keeps well away from the other node's collector column
+NODE_TAP_OFFSET = 2.0
+
 CLOCK_ROUTE_Y = 2.20
 
-# the flip-flop's data inputs run on Metal3 under the upper tier's bases, one level each
-DATA_ROUTE_Y = (12.30, 11.76)
+# the data inputs run on Metal3 under the upper tier's bases, one level each
+DATA_ROUTE_Y = (12.40, 11.86)
+
+# every pin pair sits this far either side of the centre line
+PIN_OFFSET = {"latch": 6.0, "flipflop": 2.16}
 
 # The outer column starts this far in, so that its ring tie drops onto the first stitch of the VEE
 # rail as the buffer's does.
 EDGE_MARGIN = 0.01
 
 # the pull-downs stand in a column of their own between the followers
-GAP_SITES = 8
+GAP_SITES = 10
 PULLDOWN_BODY_Y = 2.37
 PULLDOWN_GAP = 0.9
 
 LOAD_STRIPS = 3
 
-# a follower's collector climbs to VCC beside the data pair's load, clear of its bars
+# a follower's collector climbs to VCC over the ring of its column, on the side of the pull-downs
 VCC_LEG_WIDTH = 0.95
-VCC_LEG_SPACE = 0.3
+VCC_LEG_OFFSET = 2.1
 
 
 @dataclass(frozen=True)
@@ -121,10 +128,10 @@ class Core:
     follower: HbtTerminals
     n_bar: Box
     p_bar: Box
-    n_tap: Box
+    n_cross: Box
+    p_cross: Box
     columns: list[float]
     ties: list[Box]
-    p_load: Box
 
 
 class Side:
@@ -142,9 +149,9 @@ def tiers() -> tuple[float, float]:
     return lower, tech.snap(lower + DEVICE_HEIGHT)
 
 
-def thin(band: tuple[float, float]) -> tuple[float, float]:
-    """The lowest THIN_WIDTH of a band, where thin routes and their vias run."""
-    return band[0], tech.snap(band[0] + THIN_WIDTH)
+def thin(y: float) -> tuple[float, float]:
+    """A thin route's band from its lower edge."""
+    return y, tech.snap(y + THIN_WIDTH)
 
 
 def via2_at(component: gf.Component, x1: float, x2: float, y: tuple[float, float], needed_ma: float = 0.0) -> None:
@@ -168,17 +175,19 @@ def side_tap(component: gf.Component, device: HbtTerminals, sign: int, offset: f
     return landing
 
 
-def riser(component: gf.Component, landing: Box, band: tuple[float, float]) -> None:
-    """A tap's Metal2 up or down to a band's thin part, with a Via2 there."""
-    level = thin(band)
+def riser(component: gf.Component, landing: Box, level: tuple[float, float]) -> None:
+    """A tap's Metal2 up or down to a thin route's level, with a Via2 there."""
     rect(component, tech.METAL2, Box(landing.x1, min(landing.y1, level[0]), landing.x2, max(landing.y2, level[1])))
     via2_at(component, landing.x1, landing.x2, level)
 
 
-def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[str, str]) -> Core:
-    """One latch: Q3 over Q7, Q4 over Q6, Q1 over Q5 and Q2 over a follower, from the side's start.
+def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[str, str],
+              cross_y: tuple[float, float]) -> Core:
+    """One latch: Q1 over Q7, Q3 over Q6, Q4 over Q5 and Q2 over a follower, from the side's start.
 
-    states name the rail states in which the Q_N and the Q load carry the tail.
+    Q1 and Q3 share the Q_N load and Q4 and Q2 the Q load, each load centred over its pair.
+    states name the rail states in which the Q_N and the Q load carry the tail, and cross_y are the
+    levels of the thin routes from Q4's base to Q_N and from Q3's base to Q.
     """
     nx = size.nx
     worst = size.values.tail_worst_ma
@@ -187,15 +196,15 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[s
     s = side.sign
 
     # devices
-    q3 = primitives.add_hbt(component, x[0], upper_y, nx)
-    q4 = primitives.add_hbt(component, x[1], upper_y, nx)
-    q1 = primitives.add_hbt(component, x[2], upper_y, nx)
+    q1 = primitives.add_hbt(component, x[0], upper_y, nx)
+    q3 = primitives.add_hbt(component, x[1], upper_y, nx)
+    q4 = primitives.add_hbt(component, x[2], upper_y, nx)
     q2 = primitives.add_hbt(component, x[3], upper_y, nx)
     q7 = primitives.add_hbt(component, x[0], lower_y, nx)
     q6 = primitives.add_hbt(component, x[1], lower_y, nx)
     q5 = primitives.add_hbt(component, x[2], lower_y, nx)
     follower = primitives.add_hbt(component, x[3], lower_y, nx)
-    upper = [q3, q4, q1, q2]
+    upper = [q1, q3, q4, q2]
     lower = [q7, q6, q5, follower]
 
     # substrate ties and implant joined across both tiers and all four columns
@@ -254,55 +263,58 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[s
     rect(component, tech.METAL3, Box(left, q5.emitter.y1, right, q5.emitter.y2))
     rect(component, tech.METAL3, Box(q7.collector.x1, q7.emitter.y1, q7.collector.x2, q7.collector.y2))
 
-    # clock pair collectors up to the emitters of the pairs they steer
-    for low, high in ((q6, q4), (q5, q1)):
-        rect(component, tech.METAL2, Box(low.collector.x1, low.collector.y2, low.collector.x2, high.emitter.y1))
+    # hold pair: common emitter on Metal3, fed straight up from Q6
+    rect(component, tech.METAL2, Box(q6.collector.x1, q6.collector.y2, q6.collector.x2, q3.emitter.y1))
+    for device in (q3, q4):
+        emitter = device.emitter
+        primitives.via_array(component, Box(emitter.x1, emitter.y1, emitter.x2, emitter.y1 + HOLD_EMITTER_HEIGHT),
+                             tech.VIA2, worst)
+    left, right = span(q3.emitter, q4.emitter)
+    rect(component, tech.METAL3, Box(left, q3.emitter.y1, right, q3.emitter.y1 + HOLD_EMITTER_HEIGHT))
 
-    # common emitters of the hold pair and of the data pair
-    for one, other in ((q3, q4), (q1, q2)):
-        primitives.via_array(component, one.emitter, tech.VIA2, worst)
-        primitives.via_array(component, other.emitter, tech.VIA2, worst)
-        left, right = span(one.emitter, other.emitter)
-        rect(component, tech.METAL3, Box(left, one.emitter.y1, right, one.emitter.y2))
+    # data pair: common emitter in a wide bar between the tiers, from Q5 up into both ends
+    band = EMITTER_BAND
+    rect(component, tech.METAL2, Box(q5.collector.x1, q5.collector.y2, q5.collector.x2, band[1]))
+    via2_at(component, q5.collector.x1, q5.collector.x2, band, worst)
+    for device in (q1, q2):
+        emitter = device.emitter
+        rect(component, tech.METAL2, Box(emitter.x1, band[0], emitter.x2, emitter.y1))
+        via2_at(component, emitter.x1, emitter.x2, band, worst)
+    left, right = span(q1.emitter, q2.emitter)
+    rect(component, tech.METAL3, Box(left, band[0], right, band[1]))
 
-    # loads over the data pair, fed straight up from its collectors
+    # loads, each centred over its pair, whose collectors rise into the load's own bar
     load = size.load
     load_span = (load.strips - 1) * load.pitch_um + load.width_um
     load_y = tech.snap(LOAD_BODY_TOP - load.length_um)
-    ends: dict[str, StripEnds] = {}
-    for name, device in (("n", q1), ("p", q2)):
-        ends[name] = primitives.add_strips(component, tech.snap(device.collector.center[0] - load_span / 2), load_y, load)
-        if ends[name].outline.y1 < device.outline.y2 + primitives.PSD_SPACE_UM:
+    bars = {}
+    for name, state, pair in (("n", states[0], (q1, q3)), ("p", states[1], (q4, q2))):
+        middle = tech.snap((pair[0].collector.center[0] + pair[1].collector.center[0]) / 2)
+        ends = primitives.add_strips(component, tech.snap(middle - load_span / 2), load_y, load)
+        if ends.outline.y1 < pair[0].outline.y2 + primitives.PSD_SPACE_UM:
             raise ValueError(f"loads of {size.values.rl_ohm:.1f} ohm do not fit above the pair")
-        rect(component, tech.METAL2, Box(device.collector.x1, device.collector.y2, device.collector.x2, ends[name].bottom.y1))
-    for name, state in zip(("n", "p"), states):
-        top = ends[name].top
+        left, right = span(*(device.collector for device in pair))
+        bars[name] = rect(component, tech.METAL2, Box(left, ends.bottom.y1, right, ends.bottom.y2))
+        for device in pair:
+            rect(component, tech.METAL2, Box(device.collector.x1, device.collector.y2, device.collector.x2,
+                                             ends.bottom.y1))
+        top = ends.top
         rect(component, tech.METAL2, Box(top.x1, top.y1, top.x2, template.VCC_Y - template.RAIL_EDGE_CLEARANCE))
         template.upper_join(component, "VCC", (top.x1, top.x2), worst, {state: size.tail_ma})
 
-    # Q_N: the hold collector's current along the low bar into the Q_N load, and Q4's base
-    rect(component, tech.METAL2, Box(q3.collector.x1, q3.collector.y2, q3.collector.x2, N_BAND[1]))
-    for device in (q3, q1):
-        via2_at(component, device.collector.x1, device.collector.x2, N_BAND, worst)
-    left, right = span(q3.collector, q1.collector)
-    n_bar = rect(component, tech.METAL3, Box(left, N_BAND[0], right, N_BAND[1]))
-    n_tap = side_tap(component, q4, s)
-    riser(component, n_tap, N_BAND)
-
-    # Q: the hold collector's current along the high bar over the loads into the Q load, and Q3's base
-    p_bottom = ends["p"].bottom
-    rect(component, tech.METAL2, Box(q4.collector.x1, q4.collector.y2, q4.collector.x2, P_BAND[1]))
-    rect(component, tech.METAL2, Box(q2.collector.x1, p_bottom.y2, q2.collector.x2, P_BAND[1]))
-    for device in (q4, q2):
-        via2_at(component, device.collector.x1, device.collector.x2, P_BAND, worst)
-    left, right = span(q4.collector, q2.collector)
-    p_bar = rect(component, tech.METAL3, Box(left, P_BAND[0], right, P_BAND[1]))
-    p_tap = side_tap(component, q3, s)
-    riser(component, p_tap, P_BAND)
-    rect(component, tech.METAL3, Box(min(p_tap.x1, p_bar.x1), P_BAND[0], max(p_tap.x2, p_bar.x2), thin(P_BAND)[1]))
-
-    p_load = Box(min(p_bottom.x1, ends["p"].top.x1), p_bottom.y1, max(p_bottom.x2, ends["p"].top.x2), ends["p"].top.y2)
-    return Core(q1, q2, q5, q6, follower, n_bar, p_bar, n_tap, x, [outer, inner], p_load)
+    # Q4's base to Q_N at Q3's collector, and Q3's base to Q at Q4's collector
+    crosses = []
+    for device, target, level in ((q4, q3, thin(cross_y[0])), (q3, q4, thin(cross_y[1]))):
+        toward = -s if device is q4 else s
+        landing = side_tap(component, device, toward, NODE_TAP_OFFSET)
+        riser(component, landing, level)
+        collector = target.collector
+        if level[1] > collector.y2:
+            rect(component, tech.METAL2, Box(collector.x1, collector.y2, collector.x2, level[1]))
+        via2_at(component, collector.x1, collector.x2, level)
+        left, right = span(landing, collector)
+        crosses.append(rect(component, tech.METAL3, Box(left, level[0], right, level[1])))
+    return Core(q1, q2, q5, q6, follower, bars["n"], bars["p"], crosses[0], crosses[1], x, [outer, inner])
 
 
 def tie_to_rail(component: gf.Component, sites: int, tie: Box) -> None:
@@ -468,7 +480,7 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     centre = width / 2
 
     # latch, then the pull-down column and the second follower
-    core = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("Q", "Q_N"))
+    core = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("Q", "Q_N"), (BAND["sn"], BAND["sp"]))
     lower_y, _ = tiers()
     f1 = core.follower
     f2 = primitives.add_hbt(component, tech.snap(EDGE_MARGIN + 4 * column + gap + column / 2), lower_y, nx)
@@ -476,8 +488,8 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     # F1 makes CKF for the data pair's clock, F2 CKF_N for the hold pair's
     follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
     follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
-    vcc_x = tech.snap(core.p_load.x1 - VCC_LEG_SPACE)
-    vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
+    leg = tech.snap(f1.base.center[0] + VCC_LEG_OFFSET)
+    vcc_leg(component, f1, leg, tech.snap(leg + VCC_LEG_WIDTH), size)
     vcc_leg(component, f2, f2.collector.x1, f2.collector.x2, size)
     first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
     clock_track(component, "ckf", [clock_tap(component, core.q5, CLOCK_TRACK_Y["ckf"], 1), first + 0.5])
@@ -495,12 +507,15 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     template.frame(component, sites)
 
     # pins, every pair on the same two tracks symmetric about the centre line
-    left, right = symmetric_tracks(centre, sites, 6.48)
-    pin_beside(component, "D", left, side_tap(component, core.q1, -1), (core.q1.base.y1, core.q1.base.y2))
+    left, right = symmetric_tracks(centre, sites, PIN_OFFSET["latch"])
+    landing = side_tap(component, core.q1, 1)
+    level = thin(DATA_ROUTE_Y[0])
+    riser(component, landing, level)
+    pin_over(component, "D", left, level, landing)
     pin_beside(component, "D_N", right, side_tap(component, core.q2, 1), (core.q2.base.y1, core.q2.base.y2))
-    pin_over(component, "Q_N", left, thin(N_BAND))
-    pin_over(component, "Q", right, (tech.snap(P_BAND[0] + 0.25), tech.snap(P_BAND[0] + 0.55)), core.p_bar)
-    route = (CLOCK_ROUTE_Y, tech.snap(CLOCK_ROUTE_Y + THIN_WIDTH))
+    pin_over(component, "Q_N", left, thin(BAND["sn"]), core.n_cross)
+    pin_beside(component, "Q", right, core.p_bar, (core.p_bar.y1, tech.snap(core.p_bar.y1 + THIN_WIDTH)))
+    route = thin(CLOCK_ROUTE_Y)
     pin_beside(component, "CK", left, follower_base(component, f1, -1), route)
     pin_beside(component, "CK_N", right, follower_base(component, f2, -1), route)
     return finish(component, size, width, f"latch at nx {nx} and tail_ma {tail_ma}")
@@ -527,34 +542,40 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     sites = template.sites_for(width)
     centre = width / 2
 
-    # master from the left edge, slave mirrored from the right, data pairs facing across the pull-downs
-    master = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("master:Q", "master:Q_N"))
-    slave = draw_core(component, size, Side(width - EDGE_MARGIN, -1, column), ("slave:Q", "slave:Q_N"))
+    # master from the left edge, slave mirrored from the right, Q load pairs facing across the pull-downs
+    master = draw_core(component, size, Side(EDGE_MARGIN, 1, column), ("master:Q", "master:Q_N"),
+                       (BAND["mn"], BAND["mp"]))
+    slave = draw_core(component, size, Side(width - EDGE_MARGIN, -1, column), ("slave:Q", "slave:Q_N"),
+                      (BAND["sn"], BAND["sp"]))
     f1, f2 = master.follower, slave.follower
 
     # F1 makes CKF for the master's hold pair and the slave's data pair, F2 CKF_N for the others
     follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
     follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
-    vcc_x = tech.snap(master.p_load.x1 - VCC_LEG_SPACE)
-    vcc_leg(component, f1, tech.snap(vcc_x - VCC_LEG_WIDTH), vcc_x, size)
-    vcc_x = tech.snap(slave.p_load.x2 + VCC_LEG_SPACE)
-    vcc_leg(component, f2, vcc_x, tech.snap(vcc_x + VCC_LEG_WIDTH), size)
-    first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    leg = tech.snap(f1.base.center[0] + VCC_LEG_OFFSET)
+    vcc_leg(component, f1, leg, tech.snap(leg + VCC_LEG_WIDTH), size)
+    leg = tech.snap(f2.base.center[0] - VCC_LEG_OFFSET)
+    vcc_leg(component, f2, tech.snap(leg - VCC_LEG_WIDTH), leg, size)
+    pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
     clock_track(component, "ckf", [clock_tap(component, master.q6, CLOCK_TRACK_Y["ckf"], 1),
                                    clock_tap(component, slave.q5, CLOCK_TRACK_Y["ckf"], -1)])
     clock_track(component, "ckf_n", [clock_tap(component, master.q5, CLOCK_TRACK_Y["ckf_n"], 1),
                                      clock_tap(component, slave.q6, CLOCK_TRACK_Y["ckf_n"], -1)])
 
-    # master's Q_N to the slave's D_N between the tiers, its Q to the slave's D above the upper tier
+    # master's Q_N along its cross route to the slave's D_N, whose tap stays clear of F2's climb to VCC
     landing = side_tap(component, slave.q2, -1)
-    riser(component, landing, INTER_BAND)
-    riser(component, master.n_tap, INTER_BAND)
-    rect(component, tech.METAL3, Box(master.n_tap.x1, INTER_BAND[0], landing.x2, thin(INTER_BAND)[1]))
-    landing = side_tap(component, slave.q1, -1, CLEAR_TAP_OFFSET)
-    riser(component, landing, THIN_BAND)
+    level = thin(BAND["mn"])
+    riser(component, landing, level)
+    rect(component, tech.METAL3, Box(master.n_cross.x1, level[0], landing.x2, level[1]))
+
+    # master's Q in a band of its own, from Q2's collector over the slave to its Q1 at the far edge
+    landing = side_tap(component, slave.q1, 1, NODE_TAP_OFFSET)
+    level = thin(BAND["mp"])
+    riser(component, landing, level)
     collector = master.q2.collector
-    via2_at(component, collector.x1, collector.x2, thin(THIN_BAND))
-    rect(component, tech.METAL3, Box(collector.x1, THIN_BAND[0], landing.x2, thin(THIN_BAND)[1]))
+    rect(component, tech.METAL2, Box(collector.x1, master.p_bar.y2, collector.x2, level[1]))
+    via2_at(component, collector.x1, collector.x2, level)
+    rect(component, tech.METAL3, Box(collector.x1, level[0], landing.x2, level[1]))
 
     # ties of both latches down to the VEE rail
     for tie in (master.ties[0], slave.ties[0]):
@@ -569,27 +590,19 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     # frame
     template.frame(component, sites)
 
-    # pins, each pair symmetric about the centre line
-    clock = symmetric_tracks(centre, sites, 2.64)
-    output = symmetric_tracks(centre, sites, 1.68)
-    data = symmetric_tracks(centre, sites, 2.16)
-
-    # data inputs on Metal3 routes under the master's data pair bases
-    for device, name, track_index, route in ((master.q1, "D", data[0], DATA_ROUTE_Y[0]),
-                                             (master.q2, "D_N", data[1], DATA_ROUTE_Y[1])):
+    # pins, every pair on the same two tracks of the pull-down column, symmetric about the centre line
+    left, right = symmetric_tracks(centre, sites, PIN_OFFSET["flipflop"])
+    for device, name, track_index, route in ((master.q1, "D", left, DATA_ROUTE_Y[0]),
+                                             (master.q2, "D_N", right, DATA_ROUTE_Y[1])):
         landing = side_tap(component, device, 1)
-        level = (route, tech.snap(route + THIN_WIDTH))
-        riser(component, landing, (route, route + THIN_WIDTH))
+        level = thin(route)
+        riser(component, landing, level)
         pin_over(component, name, track_index, level, landing)
-
-    # outputs from the slave's bars
-    pin_over(component, "Q_N", output[0], thin(N_BAND), slave.n_bar)
-    pin_over(component, "Q", output[1], (tech.snap(P_BAND[0] + 0.25), tech.snap(P_BAND[0] + 0.55)), slave.p_bar)
-
-    # clock inputs under the lower tier
-    route = (CLOCK_ROUTE_Y, tech.snap(CLOCK_ROUTE_Y + THIN_WIDTH))
-    pin_beside(component, "CK", clock[0], follower_base(component, f1, 1), route)
-    pin_beside(component, "CK_N", clock[1], follower_base(component, f2, -1), route)
+    pin_over(component, "Q_N", left, thin(BAND["sn"]), slave.n_cross)
+    pin_over(component, "Q", right, thin(BAND["sp"]), slave.p_cross)
+    route = thin(CLOCK_ROUTE_Y)
+    pin_beside(component, "CK", left, follower_base(component, f1, 1), route)
+    pin_beside(component, "CK_N", right, follower_base(component, f2, -1), route)
     return finish(component, size, width, f"flip-flop at nx {nx} and tail_ma {tail_ma}")
 
 
