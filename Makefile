@@ -15,7 +15,7 @@ CELLS   := cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef extract lib verilog block views heads study rail_study test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog block views heads wiring study rail_study test pytest signoff lock clean
 
 all: env gds lef lib verilog block
 
@@ -40,6 +40,10 @@ gds: env
 # Metal1 and Via1 of every resistor head against its strip's current, and the cuts of every rail join
 heads: gds
 	$(PY) -m glowswing.heads build/gds cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_primitives
+
+# extracted capacitance of every latch node against the floorplan sketch of the divider study
+wiring: extract
+	$(PY) -m glowswing.wiring cml_latch_1 cml_dff_1
 
 lef: gds
 	$(PY) -m glowswing.lef --gds build/gds --out build/lef $(CELLS)
