@@ -267,7 +267,7 @@ def pulldown_ohm(current_ma: float, base_v: float) -> float:
 
 
 def check_nx(nx: int) -> None:
-    if not (isinstance(nx, int) and 1 <= nx <= NX_MAX):
+    if not (isinstance(nx, int) and not isinstance(nx, bool) and 1 <= nx <= NX_MAX):
         raise ValueError(f"nx must be an integer from 1 to {NX_MAX}, got {nx!r}")
 
 

@@ -115,6 +115,9 @@ def sizing(nx: int, tail_ma: float, swing_mv: float, follower_ma: float) -> Sizi
     load = primitives.size_strips(values.rl_ohm, tail_ma, "rppd", LOAD_STRIPS, worst_ma=worst)
     degeneration = primitives.size_strips(values.re_ohm, tail_ma, "rppd", worst_ma=worst)
     pulldown = primitives.size_strips(values.pulldown_ohm, follower_ma, "rppd", 1, worst_ma=values.follower_worst_ma)
+    if load.r_ohm * tail_ma > buf.SWING_MAX_MV + 1e-9:
+        raise ValueError(f"loads of {load.r_ohm:.1f} ohm as drawn give {load.r_ohm * tail_ma:.1f} mV, "
+                         f"over {buf.SWING_MAX_MV} mV")
     return Sizing(nx, tail_ma, follower_ma, values, load, degeneration, pulldown)
 
 
