@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from glowswing import ngspice  # noqa: E402
+from glowswing import cdl, ngspice  # noqa: E402
 
 BENCH = ROOT / "benches" / "bias.sp"
 BIAS_CDL = ROOT / "cdl" / "cml_bias_1.cdl"
@@ -41,7 +41,7 @@ def compose(deck: str, corner: str, vdd: float, celsius: float, cells: list[Path
         raise ValueError("the deck has no title line")
     head = [lines[0], *CORNERS[corner], f".param vdd={vdd}", f".temp {celsius}"]
     for cell in cells:
-        head.append(Path(cell).read_text())
+        head.append(cdl.spice_text(Path(cell).read_text()))
     return "\n".join(head + lines[1:]) + "\n"
 
 
@@ -66,11 +66,11 @@ def in_window(value: float, low: float, high: float) -> bool:
 
 # static checks on the schematic
 
-def hbt_terminals(cdl: str, cell: str) -> dict[str, tuple[str, str, str]]:
-    """Collector, base and emitter nets of every npn13G2 of one subckt in a CDL."""
+def hbt_terminals(text: str, cell: str) -> dict[str, tuple[str, str, str]]:
+    """Collector, base and emitter nets of every npn13G2 of one subckt in a CDL, by its name in ngspice."""
     hbts: dict[str, tuple[str, str, str]] = {}
     inside = False
-    for line in cdl.lower().splitlines():
+    for line in cdl.spice_text(text).lower().splitlines():
         tokens = line.split()
         if not tokens or tokens[0].startswith("*"):
             continue

@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import bias_startup  # noqa: E402
-from glowswing import ngspice, primitives, rate  # noqa: E402
+from glowswing import cdl, ngspice, primitives, rate  # noqa: E402
 from glowswing.cells import buf  # noqa: E402
 
 BUFFER_CDL = ROOT / "cdl" / "cml_buf_1.cdl"
@@ -121,7 +121,7 @@ def check(point: Point) -> None:
 # netlist
 
 def strips(name: str, plus: str, minus: str, r_ohm: float, current_ma: float) -> list[str]:
-    """rppd strips for r_ohm at current_ma, in the CDL form of the cells."""
+    """rppd strips for r_ohm at current_ma, as ngspice reads the cells."""
     sizing = primitives.size_strips(r_ohm, current_ma, "rppd")
     return [f"X{name}{k + 1} {plus} {minus} VEE rppd w={sizing.width_um:g}e-6 l={sizing.length_um:g}e-6 m=1 b=0"
             for k in range(sizing.strips)]
@@ -214,7 +214,7 @@ def divider_subckt(point: Point, swap_slave_clock: bool = False) -> str:
 
 
 def cells(point: Point, swap_slave_clock: bool = False) -> str:
-    return "\n".join([BUFFER_CDL.read_text(), BIAS_CDL[point.bias].read_text(),
+    return "\n".join([cdl.spice_text(BUFFER_CDL.read_text()), cdl.spice_text(BIAS_CDL[point.bias].read_text()),
                       divider_subckt(point, swap_slave_clock)])
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from benches import bias_startup
 from benches.divider import strips
-from glowswing import ngspice, primitives
+from glowswing import cdl, ngspice, primitives
 from glowswing.cells import buf
 
 NOMINAL_VDD = 3.0
@@ -101,7 +101,7 @@ def worst(folder: Path, tails: tuple[Tail, ...] = TAILS,
     for res, vdd, celsius in WORST_POINTS:
         lines = deck(tails, followers).splitlines()
         head = [lines[0], *ngspice.model_lines("tt", "typ", res, "typ"), f".param vdd={vdd}", f".temp {celsius}",
-                bias_startup.BIAS_CDL.read_text()]
+                cdl.spice_text(bias_startup.BIAS_CDL.read_text())]
         text = bias_startup.simulate("\n".join(head + lines[1:]) + "\n", folder / f"{res}_{vdd}_{celsius}")
         names = [f"{tail.name}_ma" for tail in tails] + [f"{follower.name}_ma" for follower in followers]
         for name, current in ngspice.figures(text, names).items():

@@ -51,4 +51,10 @@ def check_subckt(path: Path, cell: str, ports: list[str]) -> Path:
     strange = [line for line in body if not re.match(r"[a-z.]", line, re.I)]
     if strange:
         raise NetlistError(f"{path}: unreadable line in {cell}: {strange[0][:60]}")
+
+    # ngspice finds no model for a Q device of the kit's and reads a kit resistor as an ideal one
+    kit_form = [line for line in body if re.match(r"q", line, re.I) or re.search(r"\s\$(sub=|\[)", line, re.I)]
+    if kit_form:
+        raise NetlistError(f"{path}: {cell} is in the kit's LVS form, which ngspice does not simulate: "
+                           f"{kit_form[0][:60]}")
     return path.resolve()

@@ -6,16 +6,16 @@ import gdsfactory as gf
 import klayout.db as db
 import pytest
 
-from glowswing import lef, primitives, tech, template
+from glowswing import cdl, lef, primitives, tech, template
 from glowswing.cells import bias
 
 SCHEMATIC_PATH = Path("cdl/cml_bias_1.cdl")
 
 
 def read_cdl(path: Path) -> tuple:
-    """Instance lines of a one-cell CDL as rows of bias.SCHEMATIC, sizes in um."""
+    """Instance lines of a one-cell CDL as ngspice reads them, as rows of bias.SCHEMATIC, sizes in um."""
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(cdl.spice_text(path.read_text()).splitlines(), 1):
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X"):
             continue
@@ -46,13 +46,16 @@ def test_table_equals_the_cdl_line_for_line():
 
 def test_a_changed_length_is_drift(tmp_path):
     drifted = tmp_path / "drifted.cdl"
-    drifted.write_text(SCHEMATIC_PATH.read_text().replace("l=7.15e-6", "l=7.2e-6"))
+    drifted.write_text(SCHEMATIC_PATH.read_text().replace("3.8139k $SUB=VEE $[rppd] w=0.5e-6 l=7.15e-6",
+                                                          "3.8396k $SUB=VEE $[rppd] w=0.5e-6 l=7.2e-6"))
     assert read_cdl(drifted) != bias.SCHEMATIC
 
 
 @pytest.mark.parametrize("text", [
     "XQ1 VCC VCC REFC VEE npn13G2 Nx=one\n",
     "XRB VB rppd\n",
+    "QQ1 VCC VCC REFC VEE npn13G2 le=900e-9 we=70.0n Nx=one m=1\n",
+    "RRB VB VEE 3.8139k $[rppd] w=0.5e-6 l=7.15e-6 b=0 m=1\n",
     "* only a comment\n",
     "",
 ])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from glowswing import ngspice
+from glowswing import cdl, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -20,7 +20,11 @@ def run_bench(folder, cells, vdd=3.0, temp=25, params=""):
     """The bench as signoff runs it: its own lines after the models, parameters and cells."""
     title, *body = DECK.read_text().splitlines()
     head = [title, *ngspice.model_lines(), f".param vdd={vdd} {params}", f".temp {temp}"]
-    head += [f".include {cell}" for cell in cells]
+    for cell in map(Path, cells):
+        copy = Path(folder) / f"{cell.stem}.spice"
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(cdl.spice_text(cell.read_text()))
+        head.append(f".include {copy}")
     return ngspice.run("\n".join(head + body) + "\n", folder)
 
 

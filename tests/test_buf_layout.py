@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from glowswing import tech, template
+from glowswing import cdl, tech, template
 from glowswing.cells import buf
 
 
@@ -93,7 +93,7 @@ def test_pins_of_a_pair_keep_two_free_tracks_about_the_centre(cell):
 
 def schematic_devices():
     devices = Counter()
-    for line in Path("cdl/cml_buf_1.cdl").read_text().splitlines():
+    for line in cdl.spice_text(Path("cdl/cml_buf_1.cdl").read_text()).splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X"):
             continue

@@ -12,7 +12,7 @@ from characterise.flow import Job, run_all, run_job
 from characterise.lef import read_area, read_pins
 from characterise.netlist import NetlistError, check_subckt, joined_lines
 from characterise.waves import MeasureError, Waves, crossing, levels, measure_edge, read_waves
-from glowswing import tech
+from glowswing import cdl, tech
 from glowswing.ngspice import figures, run
 from glowswing.verilog import parse, read_table
 
@@ -32,8 +32,19 @@ def slow() -> decks.Corner:
     return pick(["slow_2p85V_125C"], ROOT / "signoff" / "cml.limits.toml")[0]
 
 
-def schematic_setup() -> Setup:
-    return Setup(typical(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS), ideal_vb=IDEAL_VB)
+@pytest.fixture(scope="module")
+def spice(tmp_path_factory) -> dict[str, Path]:
+    """The schematics as ngspice reads them, by cell."""
+    folder = tmp_path_factory.mktemp("schematics")
+    paths = {}
+    for source in (SCHEMATIC, BIAS_SCHEMATIC, GALLERY_SCHEMATIC):
+        paths[source.stem] = folder / f"{source.stem}.spice"
+        paths[source.stem].write_text(cdl.spice_text(source.read_text()))
+    return paths
+
+
+def schematic_setup(spice: dict[str, Path]) -> Setup:
+    return Setup(typical(), check_subckt(spice[decks.CELL], decks.CELL, decks.PORTS), ideal_vb=IDEAL_VB)
 
 
 # corners
@@ -64,8 +75,25 @@ def test_missing_limits_fail(tmp_path):
 
 # netlists
 
-def test_schematic_is_accepted():
-    assert check_subckt(SCHEMATIC, decks.CELL, decks.PORTS) == SCHEMATIC.resolve()
+def test_schematic_is_accepted_as_ngspice_reads_it(spice):
+    assert check_subckt(spice[decks.CELL], decks.CELL, decks.PORTS) == spice[decks.CELL].resolve()
+
+
+def test_schematic_in_the_kit_form_fails():
+    with pytest.raises(NetlistError, match="LVS form"):
+        check_subckt(SCHEMATIC, decks.CELL, decks.PORTS)
+
+
+def test_kit_resistor_among_model_calls_fails(tmp_path):
+    path = tmp_path / "cml_buf_1.spice"
+    strip = "XRE1 TE VEE VEE rppd w=0.6e-6 l=0.665e-6 m=1 b=0"
+    text = cdl.spice_text(SCHEMATIC.read_text())
+    assert strip in text
+    path.write_text(text.replace(strip, "RRE1 TE VEE 401.98 $SUB=VEE $[rppd] w=0.6e-6 l=0.665e-6 b=0 m=1"))
+    with pytest.raises(NetlistError, match="LVS form"):
+        check_subckt(path, decks.CELL, decks.PORTS)
+    path.write_text(text.replace(strip, strip + "\nC0 TE VEE 0.5f $ **FLOATING"))
+    assert check_subckt(path, decks.CELL, decks.PORTS) == path.resolve()
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -80,7 +108,7 @@ def test_missing_netlist_fails(tmp_path):
     ("XQ1 Y_N A EP VEE", "\x00\x07 Y_N A EP VEE", "unreadable"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, complaint):
-    text = SCHEMATIC.read_text()
+    text = cdl.spice_text(SCHEMATIC.read_text())
     assert old in text
     path = tmp_path / "cml_buf_1.spice"
     path.write_text(text.replace(old, new))
@@ -306,9 +334,9 @@ def strip_ohm(width_um: float, length_um: float) -> float:
 
 
 @pytest.fixture(scope="module")
-def schematic_runs(tmp_path_factory):
+def schematic_runs(tmp_path_factory, spice):
     work = tmp_path_factory.mktemp("characterise")
-    setup = schematic_setup()
+    setup = schematic_setup(spice)
     loads = [32e-15, 128e-15]
     jobs = [Job(work / "static", decks.static(setup, True), "static"),
             Job(work / "rise", decks.edge(setup, True, 8e-12, 5e-15), "edge"),
@@ -348,8 +376,8 @@ def test_delay_slope_by_hand(schematic_runs):
 
 # the written Liberty
 
-def test_liberty_tables_in_nanoseconds(tmp_path):
-    setup = schematic_setup()
+def test_liberty_tables_in_nanoseconds(tmp_path, spice):
+    setup = schematic_setup(spice)
     result = flow.Result(setup)
     result.states = {state: flow.Static(1.9e-3, 0.0, IDEAL_VB, 3.0, 2.7) for state in flow.STATES}
     result.capacitance = {pin: {"rise": 8e-15, "fall": 7e-15, "capacitance": 8e-15} for pin in ("A", "A_N")}
@@ -419,19 +447,19 @@ def zero_bias_hand_f(nx: int) -> dict[str, float]:
     return {"B": base_emitter + base_collector, "E": base_emitter, "C": base_collector + substrate}
 
 
-def test_gallery_terminals_by_hand(tmp_path):
+def test_gallery_terminals_by_hand(tmp_path, spice):
     ports = gallery_schematic_ports()
-    found = gallery.capacitances(typical(), GALLERY_SCHEMATIC, ports, ["VEE"], tmp_path / "gallery")
+    found = gallery.capacitances(typical(), spice[gallery.CELL], ports, ["VEE"], tmp_path / "gallery")
     for nx, prefix in ((1, "Q1"), (10, "Q10")):
         hand = zero_bias_hand_f(nx)
         for terminal in ("B", "E", "C"):
             assert found[f"{prefix}_{terminal}"] == pytest.approx(hand[terminal], rel=0.1), f"{prefix}_{terminal}"
 
 
-def test_gallery_runs_hot(tmp_path):
+def test_gallery_runs_hot(tmp_path, spice):
     # the zero-bias point at 125 C is where the kit's model needs every node started at 0 V
     ports = gallery_schematic_ports()
-    found = gallery.capacitances(slow(), GALLERY_SCHEMATIC, ports, ["VEE"], tmp_path / "gallery")
+    found = gallery.capacitances(slow(), spice[gallery.CELL], ports, ["VEE"], tmp_path / "gallery")
     assert found["Q1_B"] > zero_bias_hand_f(1)["B"]
 
 
@@ -478,9 +506,9 @@ def quasi_static_deck(setup: Setup) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_input_capacitance_second_method(tmp_path):
-    setup = Setup(slow(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS),
-                  check_subckt(BIAS_SCHEMATIC, decks.BIAS_CELL, decks.BIAS_PORTS))
+def test_input_capacitance_second_method(tmp_path, spice):
+    setup = Setup(slow(), check_subckt(spice[decks.CELL], decks.CELL, decks.PORTS),
+                  check_subckt(spice[decks.BIAS_CELL], decks.BIAS_CELL, decks.BIAS_PORTS))
     jobs = [Job(tmp_path / name, decks.edge(setup, rising, flow.CAPACITANCE_SLEW_S, flow.CAPACITANCE_LOAD_F), "edge")
             for name, rising in (("rise", True), ("fall", False))]
     rise, fall = run_all(jobs, 2)
@@ -494,9 +522,9 @@ def test_input_capacitance_second_method(tmp_path):
 # the bias cell's supply current and VB by hand
 
 @pytest.fixture(scope="module")
-def biased_static(tmp_path_factory):
-    setup = Setup(typical(), check_subckt(SCHEMATIC, decks.CELL, decks.PORTS),
-                  check_subckt(BIAS_SCHEMATIC, decks.BIAS_CELL, decks.BIAS_PORTS))
+def biased_static(tmp_path_factory, spice):
+    setup = Setup(typical(), check_subckt(spice[decks.CELL], decks.CELL, decks.PORTS),
+                  check_subckt(spice[decks.BIAS_CELL], decks.BIAS_CELL, decks.BIAS_PORTS))
     return setup, run_job(Job(tmp_path_factory.mktemp("biased") / "static", decks.static(setup, True), "static"))
 
 

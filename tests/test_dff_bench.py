@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from glowswing import ngspice
+from glowswing import cdl, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -19,7 +19,11 @@ def run_bench(folder, cells, vdd=3.0, temp=25, params="", deck=DECK):
     """The bench as signoff runs it: its own lines after the models, parameters and cells."""
     title, *body = deck.read_text().splitlines()
     head = [title, *ngspice.model_lines(), f".param vdd={vdd} {params}", f".temp {temp}"]
-    head += [f".include {cell}" for cell in cells]
+    for cell in map(Path, cells):
+        copy = Path(folder) / f"{cell.stem}.spice"
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(cdl.spice_text(cell.read_text()))
+        head.append(f".include {copy}")
     return ngspice.run("\n".join(head + body) + "\n", folder)
 
 
@@ -66,8 +70,8 @@ def test_transparent_latch_fails(tmp_path):
 
 def test_falling_edge_flip_flop_fails(tmp_path):
     swapped = edited(tmp_path, [
-        ("XMQ5 MED CKF_N MT", "XMQ5 MED CKF MT"), ("XMQ6 MEH CKF MT", "XMQ6 MEH CKF_N MT"),
-        ("XSQ5 SED CKF ST", "XSQ5 SED CKF_N ST"), ("XSQ6 SEH CKF_N ST", "XSQ6 SEH CKF ST"),
+        ("QMQ5 MED CKF_N MT", "QMQ5 MED CKF MT"), ("QMQ6 MEH CKF MT", "QMQ6 MEH CKF_N MT"),
+        ("QSQ5 SED CKF ST", "QSQ5 SED CKF_N ST"), ("QSQ6 SEH CKF_N ST", "QSQ6 SEH CKF ST"),
     ])
     with pytest.raises(RuntimeError):
         run_bench(tmp_path / "run", [BUFFER, swapped, BIAS])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from glowswing import ngspice
+from glowswing import cdl, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -22,15 +22,19 @@ def run_bench(folder, cells, vdd=3.0, temp=25, params="", probes=()):
     """The bench as signoff runs it, with extra measurements put in ahead of its figures."""
     title, *body = DECK.read_text().splitlines()
     head = [title, *ngspice.model_lines(), f".param vdd={vdd} {params}", f".temp {temp}"]
-    head += [f".include {cell}" for cell in cells]
+    for cell in map(Path, cells):
+        copy = Path(folder) / f"{cell.stem}.spice"
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(cdl.spice_text(cell.read_text()))
+        head.append(f".include {copy}")
     body.insert(body.index("* figures"), "\n".join(probes))
     return ngspice.run("\n".join(head + body) + "\n", folder)
 
 
-def renamed(folder, cdl, name):
+def renamed(folder, schematic, name):
     path = Path(folder) / f"{name}.cdl"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cdl.read_text().replace("cml_latch_1", name))
+    path.write_text(schematic.read_text().replace("cml_latch_1", name))
     return path
 
 
@@ -71,7 +75,7 @@ def test_latch_that_never_holds_reads_negative(tmp_path):
 def test_latch_open_on_the_wrong_clock_level_reads_negative(tmp_path):
     swapped = tmp_path / "swapped.cdl"
     text = LATCH.read_text()
-    for old, new in (("XQ5 ED CKF T", "XQ5 ED CKF_N T"), ("XQ6 EH CKF_N T", "XQ6 EH CKF T")):
+    for old, new in (("QQ5 ED CKF T", "QQ5 ED CKF_N T"), ("QQ6 EH CKF_N T", "QQ6 EH CKF T")):
         assert old in text
         text = text.replace(old, new)
     swapped.write_text(text)

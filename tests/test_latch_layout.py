@@ -7,7 +7,7 @@ from pathlib import Path
 import gdsfactory as gf
 import pytest
 
-from glowswing import primitives, tech, template
+from glowswing import cdl, primitives, tech, template
 from glowswing.cells import latch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,10 +247,14 @@ def test_pins_sharing_a_track_keep_apart(cell):
 # against the schematic
 
 def read_schematic(path):
-    """Devices of a CDL subcircuit in the X form: npn13G2 with Nx, rppd with w and l in um."""
+    """Devices of a CDL subcircuit as ngspice reads it: npn13G2 with Nx, rppd with w and l in um."""
     devices = []
     ended = False
-    for line in path.read_text().splitlines():
+    try:
+        text = cdl.spice_text(path.read_text())
+    except cdl.CdlError as error:
+        raise ValueError(f"{path.name}: cannot read {error}") from None
+    for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0].lower() == ".subckt":
             continue

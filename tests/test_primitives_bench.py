@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 
 from benches import primitives
-from glowswing import ngspice
+from glowswing import cdl, ngspice
 
 ROOT = Path(__file__).parent.parent
 SCHEMATIC = ROOT / "cdl" / "cml_primitives.cdl"
+SPICE = cdl.spice_text(SCHEMATIC.read_text())
 DESCRIPTION = ROOT / "benches" / "primitives.toml"
 GALLERY_SOURCE = ROOT / "glowswing" / "cells" / "gallery.py"
 
@@ -17,7 +18,7 @@ def rppd_ohm(width_um, length_um):
 
 def setup_run(tmp_path, monkeypatch, netlist_text=None, description_text=None):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(netlist_text if netlist_text is not None else SCHEMATIC.read_text())
+    netlist.write_text(netlist_text if netlist_text is not None else SPICE)
     description = tmp_path / "primitives.toml"
     description.write_text(description_text if description_text is not None else DESCRIPTION.read_text())
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -149,7 +150,7 @@ def test_garbled_description_fails(edit):
 # description against the netlist
 
 def test_missing_instance_fails(tmp_path, monkeypatch, capsys):
-    netlist = replaced(SCHEMATIC.read_text(), "T1_E T10_C T10_B T10_E TS_C", "T1_E TS_C")
+    netlist = replaced(SPICE, "T1_E T10_C T10_B T10_E TS_C", "T1_E TS_C")
     code, _, err = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 1
     assert "T10" in err
@@ -189,7 +190,7 @@ def test_schematic_against_kit_formula(tmp_path, monkeypatch, capsys):
 
 
 def test_wrong_load_is_caught(tmp_path, monkeypatch, capsys):
-    netlist = replaced(SCHEMATIC.read_text(), "L2_N1 VEE rppd w=0.5e-6 l=3.665e-6", "L2_N1 VEE rppd w=0.5e-6 l=4.05e-6")
+    netlist = replaced(SPICE, "L2_N1 VEE rppd w=0.5e-6 l=3.665e-6", "L2_N1 VEE rppd w=0.5e-6 l=4.05e-6")
     code, out, _ = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 0
     expected = (rppd_ohm(0.5, 4.05) / 2000 - 1) * 100
@@ -199,7 +200,7 @@ def test_wrong_load_is_caught(tmp_path, monkeypatch, capsys):
 
 def test_wrong_tail_degeneration_is_caught(tmp_path, monkeypatch, capsys):
     # one of the four RE strips of T1 left out, so RE is a third high
-    netlist = replaced(SCHEMATIC.read_text(), "XT1R4 T1_E VEE VEE rppd", "* XT1R4 T1_E VEE VEE rppd")
+    netlist = replaced(SPICE, "XT1R4 T1_E VEE VEE rppd", "* XT1R4 T1_E VEE VEE rppd")
     code, out, _ = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 0
     assert measured(out, "T1", "RE") == pytest.approx(rppd_ohm(0.6, 0.665) / 3, rel=0.002)
@@ -209,7 +210,7 @@ def test_wrong_tail_degeneration_is_caught(tmp_path, monkeypatch, capsys):
 
 
 def test_wrong_emitter_count_is_caught(tmp_path, monkeypatch, capsys):
-    netlist = replaced(SCHEMATIC.read_text(), "XQ10 Q10_C Q10_B Q10_E VEE npn13G2 Nx=10", "XQ10 Q10_C Q10_B Q10_E VEE npn13G2 Nx=5")
+    netlist = replaced(SPICE, "XQ10 Q10_C Q10_B Q10_E VEE npn13G2 Nx=10", "XQ10 Q10_C Q10_B Q10_E VEE npn13G2 Nx=5")
     code, out, _ = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 0
     assert ngspice.figures(out, ["worst_error_pct"])["worst_error_pct"] > 30
@@ -218,7 +219,7 @@ def test_wrong_emitter_count_is_caught(tmp_path, monkeypatch, capsys):
 
 def test_open_instance_fails(tmp_path, monkeypatch, capsys):
     # the follower and its pull-down drawn off the E port
-    netlist = replaced(SCHEMATIC.read_text(), "F1_B F1_E VEE npn13G2", "F1_B open VEE npn13G2")
+    netlist = replaced(SPICE, "F1_B F1_E VEE npn13G2", "F1_B open VEE npn13G2")
     netlist = replaced(netlist, "XF1R F1_E VEE VEE", "XF1R open VEE VEE")
     code, _, err = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 1
@@ -226,6 +227,6 @@ def test_open_instance_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
-    netlist = replaced(SCHEMATIC.read_text(), "XQ10 Q10_C Q10_B Q10_E VEE npn13G2", "XQ10 Q10_C Q10_B Q10_E VEE no_such_model")
+    netlist = replaced(SPICE, "XQ10 Q10_C Q10_B Q10_E VEE npn13G2", "XQ10 Q10_C Q10_B Q10_E VEE no_such_model")
     code, _, _ = run_bench(tmp_path, monkeypatch, capsys, netlist_text=netlist)
     assert code == 1

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import stress
-from glowswing import ngspice
+from glowswing import cdl, ngspice
 
 CASES = Path(__file__).parent / "cases"
 CDL = Path(__file__).parent.parent / "cdl"
@@ -25,7 +25,7 @@ def setup_run(tmp_path, monkeypatch, sources, vdd=3.0, temp=25):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(ngspice.model_lines()) + f"\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join(Path(source).read_text() for source in sources))
+    netlist.write_text("\n".join(cdl.spice_text(Path(source).read_text()) for source in sources))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -123,8 +123,8 @@ def test_inputs_and_nodes_of_a_hierarchical_cell():
 
 # latches and static states
 
-def traced(cdl, cell):
-    subckts = stress.parse_netlist(cdl)
+def traced(text, cell):
+    subckts = stress.parse_netlist(cdl.spice_text(text))
     hbts, roles = stress.flatten(subckts, cell)
     return hbts, stress.input_pairs(subckts[cell], roles)
 
@@ -189,10 +189,10 @@ def test_buffer_and_bias_states():
     ("XF1 VCC CK CKF", "XF1 VEE CK CKF", "does not trace"),
 ])
 def test_garbled_latch_fails(old, new, message):
-    cdl = LATCH.read_text()
-    assert old in cdl
+    text = cdl.spice_text(LATCH.read_text())
+    assert old in text
     with pytest.raises(ValueError, match=message):
-        hbts, pairs = traced(cdl.replace(old, new), "cml_latch_1")
+        hbts, pairs = traced(text.replace(old, new), "cml_latch_1")
         stress.static_states(pairs, stress.find_latches(hbts), hbts)
 
 

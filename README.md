@@ -11,7 +11,7 @@ make          # environment, GDS, LEF, Liberty and Verilog of every cell, then t
 make test     # the head check, pytest, then signoff run signoff/cml.toml
 ```
 
-`make` creates `.venv` with Python 3.12 from the pinned `requirements.txt` (compiled from `requirements.in` by `make lock`) and installs ihp-gdsfactory 2.0.1 without its dependencies. Built files go to `build/`. The routed block `cml_clkdiv` is placed and routed by OpenROAD from our own scripts in `block/cml_clkdiv/` and lands in `build/block/cml_clkdiv/`, with its rail analysis. `make study` reruns the divider speed study at schematic level (`doc/divider_study.md`) into `build/study/`, and `make rail_study` the rail study (`doc/rails.md`); the tests run neither whole. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`, and `signoff` checks that the committed views equal a fresh build.
+`make` creates `.venv` with Python 3.12 from the pinned `requirements.txt` (compiled from `requirements.in` by `make lock`) and installs ihp-gdsfactory 2.0.1 without its dependencies. Built files go to `build/`. The routed block `cml_clkdiv` is placed and routed by OpenROAD from our own scripts in `block/cml_clkdiv/` and lands in `build/block/cml_clkdiv/`, with its rail analysis. `make study` reruns the divider speed study at schematic level (`doc/divider_study.md`) into `build/study/`, and `make rail_study` the rail study (`doc/rails.md`); the tests run neither whole. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`, and `signoff` checks that the committed views equal a fresh build. `make kit_lvs` runs the kit's own KLayout LVS deck on every cell into `build/kit_lvs/`, beside the LVS of `signoff`.
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ The library is signed off by `signoff`, which runs the kit's KLayout DRC, LVS ag
 |---|---|
 | `signoff` | sign-off of every cell and view |
 | Python 3.12 | the generators, LEF writer, characteriser and bench scripts |
-| KLayout 0.30 | the kit's PCells (npn13G2 from SG13_dev) and DRC |
+| KLayout 0.30 | the kit's PCells (npn13G2 from SG13_dev), DRC, and the kit's LVS deck in `make kit_lvs` |
 | Magic, Netgen | extraction and LVS inside `signoff` |
 | OpenROAD 26Q2 | placement, power grid, routing and rail analysis of the block |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | the ihp-sg13g2 platform's technology LEF and its KLayout DEF-to-GDS merge |

@@ -58,11 +58,37 @@ The head check (`make heads`, part of `make test`) reads the built GDS and holds
 |---|---|---|
 | GDS | `python -m glowswing.build` | no |
 | LEF | `python -m glowswing.lef`, from the built GDS and the CDL's port order | `lef/` |
-| CDL | hand-written | `cdl/` |
+| CDL | hand-written, in the LVS form of the kit's symbols | `cdl/` |
 | Liberty | `python -m characterise`, on the netlists that `signoff extract` writes | `lib/` |
 | Verilog | `python -m glowswing.verilog`, from the typical Liberty | `verilog/` |
 
 `make views` copies a fresh build over the committed LEF, Liberty and Verilog, and sign-off fails when the two differ.
+
+### Schematics
+
+We write the CDL as the kit's xschem symbols write it for LVS, so that the kit's own KLayout LVS deck reads it as well as signoff. An npn13G2 is a Q device on its four nets with the kit's only emitter (le = 900 nm, we = 70 nm), its emitter count as Nx and m = 1. An rppd or rsil strip is an R device with its value, its substrate net as `$SUB` and its model as `$[rppd]`. The element letter goes in front of the device name, so Q5 of `cml_bias_1` and its strip RE1 read:
+
+```
+QQ5 SENSE SENSE WE VEE npn13G2 le=900e-9 we=70.0n Nx=8 m=1
+RRE1 REFE SENSE 401.98 $SUB=VEE $[rppd] w=0.6e-6 l=0.665e-6 b=0 m=1
+```
+
+The npn13G2 symbol writes the emitter count as m, but the kit's deck takes m for devices in parallel and pairs an eight-emitter Q5 written that way only with a parameter warning, which fails the run. signoff reads either. The value is the symbol's formula, R = (70/w + 260 · l/(w + 0.006))/m in µm and Ω for b = 0, which lies up to 1 % above what the model simulates. Neither deck compares it, but `glowswing.cdl` refuses a value that disagrees with w and l.
+
+ngspice reads neither kit line. It finds no model for the Q device, and it takes everything after the `$` of a resistor for a comment, so a strip would simulate as an ideal resistor without the rppd temperature coefficient. Every bench and test that simulates a CDL reads it through `glowswing.cdl.spice_text`, which turns each device back into the call of the kit's subcircuit (QQ5 becomes `XQ5 SENSE SENSE WE VEE npn13G2 Nx=8`), and the result is line for line the netlist that the benches simulated before. The characteriser refuses a netlist in the kit's form. signoff's extracted netlists name each HBT after its schematic line, so Q1 of `cml_buf_1` is XQQ1 there.
+
+`make kit_lvs` runs the kit's `run_lvs.py` with its default options on every built cell, into `build/kit_lvs/CELL/`. The script reads the deck's log and cross-reference, because `run_lvs.py` ends with code 0 when the netlists differ. Two kinds of run fail there, and they are listed misses, which must fail in exactly that way. A cell of rails alone gives the extraction no net that reaches a device, so its layout netlist is empty and the deck's strict port check finds no port (it matches with `--ignore_top_ports_mismatch`). In the gallery, the extraction leaves the four shorted dummies of P1 out of the layout netlist, even with `--no_simplify`, while the schematic keeps them as one device P1D1 with m = 4. signoff pairs the dummies with the drawn ones (40 devices, 36 without them in the CDL), so they stay in the CDL. Without them the kit's deck matches the gallery.
+
+| cell | kit's LVS deck | signoff lvs |
+|---|---|---|
+| `cml_buf_1` | match, 7 device pairs | pass, 18 devices and 7 ports |
+| `cml_latch_1` | match, 14 device pairs | pass, 22 devices and 9 ports |
+| `cml_dff_1` | match, 24 device pairs | pass, 40 devices and 9 ports |
+| `cml_bias_1` | match, 12 device pairs | pass, 21 devices and 3 ports |
+| `cml_fill_1`, `_2`, `_4`, `_8` | listed miss, no layout circuit | pass, 0 devices and 3 ports |
+| `cml_primitives` | listed miss, P1D1 unpaired | pass, 40 devices and 41 ports |
+
+The table comes from `make kit_lvs` and `signoff run signoff/cml.toml --only lvs,pex` on the CDL of this change, over commit 917e6e5. A width planted 10 % wide in one RL line of the buffer's CDL, and Q5 given seven emitters, fail both decks, and so do the two planted layout faults of `cml_buf_1` (a load strip drawn wide and an emitter contact left out).
 
 ## Measured
 
