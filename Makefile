@@ -15,7 +15,7 @@ CELLS   := cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef extract lib verilog block views heads wiring study rail_study test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog block views heads wiring kit_lvs study rail_study test pytest signoff lock clean
 
 all: env gds lef lib verilog block
 
@@ -44,6 +44,10 @@ heads: gds
 # extracted capacitance of every latch node against the floorplan sketch of the divider study
 wiring: extract
 	$(PY) -m glowswing.wiring cml_latch_1 cml_dff_1
+
+# the kit's own KLayout LVS deck on every cell, beside signoff's, with its listed misses in glowswing/kit_lvs.py
+kit_lvs: gds
+	$(PY) -m glowswing.kit_lvs --python $(PYTHON_EXE) --gds build/gds --out build/kit_lvs $(CELLS)
 
 lef: gds
 	$(PY) -m glowswing.lef --gds build/gds --out build/lef $(CELLS)
