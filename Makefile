@@ -57,7 +57,7 @@ extract: gds
 	signoff extract signoff/cml.toml cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_primitives
 
 lib: extract lef
-	$(PY) -m characterise --jobs $(JOBS) --lef build/lef --out build/lib $(CORNERS)
+	$(PY) -m characterise --sequential --jobs $(JOBS) --lef build/lef --out build/lib $(CORNERS)
 
 verilog: lib
 	$(PY) -m glowswing.verilog --lib build/lib/glowswing_cml_typ_3p00V_25C.lib --out build/verilog
@@ -65,7 +65,7 @@ verilog: lib
 # routed block on the cells just built
 PLATFORM  := $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK     := build/block/cml_clkdiv
-ROW_CELLS := cml_bias_1 cml_buf_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8
+ROW_CELLS := cml_bias_1 cml_buf_1 cml_latch_1 cml_dff_1 cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8
 BLOCK_ENV := TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef \
 	CELL_LEFS="build/lef/cml_site.lef $(ROW_CELLS:%=build/lef/%.lef)" \
 	LIBERTY=build/lib/glowswing_cml_typ_3p00V_25C.lib RESULTS=$(BLOCK) CELL_VARS=$(BLOCK)/cells.tcl THREADS=$(JOBS)

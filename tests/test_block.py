@@ -9,8 +9,8 @@ from glowswing.cells import bias
 
 BLOCK = Path("build/block/cml_clkdiv")
 LIBERTY = Path("build/lib/glowswing_cml_typ_3p00V_25C.lib")
-ROW_CELLS = {"cml_buf_1", "cml_bias_1", "cml_fill_1", "cml_fill_2", "cml_fill_4", "cml_fill_8"}
-WIDTHS = {"cml_buf_1": 13.44, "cml_bias_1": 37.92, "cml_fill_1": 0.48, "cml_fill_2": 0.96,
+ROW_CELLS = {"cml_buf_1", "cml_latch_1", "cml_dff_1", "cml_bias_1", "cml_fill_1", "cml_fill_2", "cml_fill_4", "cml_fill_8"}
+WIDTHS = {"cml_buf_1": 13.44, "cml_latch_1": 38.40, "cml_dff_1": 58.56, "cml_bias_1": 37.92, "cml_fill_1": 0.48, "cml_fill_2": 0.96,
           "cml_fill_4": 1.92, "cml_fill_8": 3.84}
 
 

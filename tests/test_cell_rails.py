@@ -12,7 +12,7 @@ from glowswing.rails import joins, nm
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
 LIBERTY = ROOT / "build" / "lib" / "glowswing_cml_typ_3p00V_25C.lib"
-DRAWING = ("cml_buf_1", "cml_bias_1")
+DRAWING = ("cml_buf_1", "cml_latch_1", "cml_dff_1", "cml_bias_1")
 FILLS = ("cml_fill_1", "cml_fill_2", "cml_fill_4", "cml_fill_8")
 
 

@@ -1,7 +1,7 @@
 # Floorplan: rows of CmlSite, alternating N and FS, between bias endcaps
 
 set rows 3
-set strap_periods 13
+set strap_periods 18
 
 # The right endcap is mirrored, so a core of 2 * VCC_STRAP_X plus whole strap
 # pitches puts both endcaps' Metal4 pins on the grid's straps.

@@ -23,6 +23,8 @@ Every tail and load current reaches its rail on the cell's own Metal2 (crossing 
 | cell | function | ports | HBTs | size (µm) |
 |---|---|---|---|---|
 | `cml_buf_1` | Y = A | A, A_N, Y, Y_N, VB, VCC, VEE | 4 | 13.44 × 22.68 |
+| `cml_latch_1` | Q follows D while CK is high, holds while CK is low | D, D_N, CK, CK_N, Q, Q_N, VB, VCC, VEE | 9 | 38.40 × 22.68 |
+| `cml_dff_1` | Q takes D at the rising edge of CK | D, D_N, CK, CK_N, Q, Q_N, VB, VCC, VEE | 16 | 58.56 × 22.68 |
 | `cml_bias_1` | VB for its row | VB, VCC, VEE | 5 | 37.92 × 22.68 |
 | `cml_fill_1`, `_2`, `_4`, `_8` | rails only | VB, VCC, VEE | 0 | 0.48 to 3.84 × 22.68 |
 | `cml_primitives` | gallery of the primitives, not a row cell | 41 terminals | 15 | 248.14 × 17.54 |
@@ -41,6 +43,29 @@ The generator `cml_buf(nx, tail_ma, swing_mv)` derives RL = ΔV/I and RE = (VB �
 | clock follower pull-down, 0.75 mA | 0.748 mA | | 0.907 mA |
 
 The bias cell sets its tails 4 % high at the typical corner, so each tail is held to its nominal share of the buffer's own tail on the same VB, within 3 % (`tests/test_parameter_sets.py`, figures from `python -m benches.parameter_sets` at commit 6e78d3a). The stage and the follower reach more than 1.2 times nominal at worst, so their strips are sized for 1.244 and 1.209 times. The buffer's strips are unchanged. Deriving RE from the rail keeps a wider tail at its current: with Nx = 2 a fixed 0.2 V/I would give 2.31 mA instead of 2 mA. The generator refuses a swing outside 250 mV to 380 mV, a current that breaks ICMAX, and any set whose devices do not fit the 28-site frame. Only the default set (Nx = 1, 2 mA, 300 mV) is drawn and signed off today.
+
+### cml_latch_1
+
+The latch is series-gated. Its data pair Q1 and Q2 and its cross-coupled hold pair Q3 and Q4 share the loads, and the clock pair Q5 and Q6 under them steers the tail Q7 to the data pair while CK is high and to the hold pair while CK is low. Two emitter followers F1 and F2, each with an rppd pull-down, put the clock pair one VBE under the data level. The cell is drawn at the divider study's design point: a 2.25 mA tail at Nx = 1, 350 mV of swing and 0.75 mA followers.
+
+| device | role | drawn as |
+|---|---|---|
+| Q1, Q2 | data pair, on CKF | npn13G2, Nx = 1 |
+| Q3, Q4 | hold pair, cross-coupled, on CKF_N | npn13G2, Nx = 1 |
+| Q5, Q6 | clock pair | npn13G2, Nx = 1 |
+| Q7 | tail | npn13G2, Nx = 1, RE = 85.4 Ω as five 0.5 µm × 0.565 µm strips |
+| RL | loads, 155.6 Ω a side | three 0.8 µm × 1.185 µm strips a side |
+| F1, F2 | clock followers on CK and CK_N | npn13G2, Nx = 1, 2.66 kΩ pull-down as one 0.8 µm × 8.025 µm strip |
+
+The latch is five HBT columns and a 4.80 µm column for the two pull-downs, 80 sites (38.40 µm). From the left, the upper tier holds Q1, Q3, Q4 and Q2 and the lower tier Q7, Q6, Q5 and F1, with F2 past the pull-downs. The two collectors of each latch node stand side by side under that node's load (Q1 and Q3 under the Q_N load, Q4 and Q2 under the Q load), so the tail current of either pair runs straight up into the load's own Metal2 bar and no latch node carries it sideways. The data pair's common emitter joins its two ends of the latch through a 1.35 µm Metal3 bar between the tiers, and the hold pair's common emitter is a short Metal3 bar over Q3 and Q4. The bases of Q3 and Q4 reach the other node on thin Metal3 in two bands 1.4 µm apart above the upper tier, and the two follower nodes run under the lower tier, also 1.4 µm apart, so the two nodes of a pair never run side by side. All three pin pairs stand on tracks 27 and 52, symmetric about the centre line with 24 tracks between them.
+
+The generator `cml_latch(nx, tail_ma, swing_mv, follower_ma)` derives RL, RE and the pull-down as the buffer's does, with the follower's pull-down taken from VBE at its current with its base at the middle of the levels (VCC − 0.15 V), and sizes every strip for the simulated worst current of its parameter set. It refuses a swing outside 250 mV to 380 mV before drawing, counting the loads as their strips are drawn, and a current over ICMAX in a tail or a follower. Only the library's set draws today: a tail of 1 mA leaves RE too long to fit under the tail, and Nx = 2 leaves no room for the tail's base leg beside RE.
+
+### cml_dff_1
+
+The flip-flop is two latches on one pair of clock followers. The master's clock pair takes CKF_N, so it is transparent while CK is low, and the slave's takes CKF, so Q takes D at the rising edge of CK (design review finding 1). F1 drives the master's hold pair and the slave's data pair, F2 the master's data pair and the slave's hold pair.
+
+The master is the latch's four columns from the left edge, the slave the same four columns mirrored from the right edge, and the 4.80 µm pull-down column stands between them with F1 and F2 on either side: 122 sites (58.56 µm), within the plan's 60 µm for two latches and their followers. The master's Q load pair faces the slave's across the pull-downs. The master's Q_N reaches the slave's D_N along the band of the master's own cross route, and the master's Q reaches the slave's D at the far edge in the highest band. The four bands are ordered so that the two nodes of one latch are never neighbours. The pins stand on tracks 56 and 65, inside the pull-down column and symmetric about the centre line.
 
 ### cml_bias_1
 
