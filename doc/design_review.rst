@@ -19,7 +19,7 @@ First review
      - A flip-flop whose master is transparent while CK is high changes Q on the falling edge, against Liberty and Verilog.
      - serious
      - The master's clock pair takes CK_N and the slave's takes CK, in the generator and the CDL.
-     - Not covered yet. ``cml_dff_1`` and ``cml_div2_1`` are built in step 3, where signoff's logic and arcs checks judge them.
+     - signoff's logic and arcs checks on ``cml_dff_1`` (all 27 logic items and every clock-to-Q, setup and hold item of the flip-flop pass at commit 764925a), and ``benches/dff.sp``, which takes clock to Q from the rising CK edge. ``cml_div2_1`` follows in step 6.
    * - 2
      - RL = 150 Ω and RE = 100 Ω are under one square of rppd at a width that carries their current, and rsil would let its temperature coefficient set the swing.
      - serious
@@ -149,7 +149,7 @@ These findings came from a reading of steps 2 to 4 of the plan, with a mock Open
      - Setup and hold tables of 5 × 5 points for two sequential cells take CI past 60 minutes on two cores.
      - serious
      - Constraint tables of at most 3 × 3 points, each search seeded from its neighbour, and CI timed on two cores at every step.
-     - Not covered yet. The sequential cells come in step 4. CI time on two cores is given in each step's closing note.
+     - The characteriser's constraint tables are 3 × 3, each point seeded from its neighbour and the fall table from the rise table, 2 to 9 runs a point; both sequential cells at both corners take 1418 runs, 3.5 minutes a corner on eight jobs (``make lib`` at commit 764925a). CI is timed under ``taskset -c 0,1`` in the closing note of step 5.
    * - 22
      - A divider with its slave clock pair swapped toggles 32 times in 32 input periods at 78 GHz, so a count alone passes it.
      - moderate
@@ -179,7 +179,7 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - A 1 GHz sine through one buffer reaches the divider with a 130 ps edge, both latches are transparent together, and the divider toggles four times in two input periods.
      - serious
      - A max_transition on CK and CK_N of the flip-flop and divider, below the failing edge with margin, and the low-frequency row's sine through enough buffers to meet it. Rate runs step at most 0.5 ps.
-     - Open. It comes with ``cml_dff_1`` and ``cml_div2_1`` in steps 5 and 6.
+     - The flip-flop's part: the characteriser finds the failing clock edge on the extracted ``cml_dff_1`` wired as a toggle at 1 GHz (59.2 ps typical, 56.3 ps slow), CK and CK_N of both sequential cells carry 0.7 times it as max_transition (41 ps and 39 ps) and the slew index ends there, and ``tests/test_characterise_sequential.py::test_committed_clock_limit_on_the_extracted_flip_flop`` holds the committed limit and a case just past the failing edge that must toggle more than once a period. The divider's part, its low-frequency row and the clock-swap fault come with ``cml_div2_1`` in step 6.
    * - 25
      - The ladder spread a cell's current evenly over its joins, two of the buffer's three VEE joins being substrate ties, so its figures read low.
      - serious
@@ -194,4 +194,4 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - Two latches side by side need about 34 µm of route on each latch node and the follower nodes span both latches, which the study's 3 fF per node did not carry.
      - moderate
      - A floorplan sketch first, the route lengths turned into capacitance, and the study's point quoted again before the layout.
-     - Open. It comes with ``cml_latch_1`` and ``cml_dff_1`` in step 5.
+     - The floorplan sketch and the chosen point quoted again at its wiring, 101.25 GHz typical and 67.8 GHz slow (the divider study note, section Wiring of the floorplan sketch). The finding's 65 GHz slow with 3 fF on each follower node did not hold on the study's bench, which gives 69.4 GHz there, so a femtofarad on the follower nodes costs a quarter to a fifth of one on the latch nodes. ``make wiring`` (``glowswing/wiring.py`` and its tests) holds the drawn cells against the sketch: the latch's nodes carry 5.1 and 5.3 fF and the flip-flop's 7.5 to 10.8 fF against the sketch's 3.9 to 4.4 fF, counting coupling to other signal nets, which the sketch left out. The excess stays open as ``plan:layout:latch_wiring`` until the divider is drawn in step 6.

@@ -1,6 +1,6 @@
 # The cml_clkdiv block
 
-`cml_clkdiv` is the library's routed block. It proves that the row cells place, route and pass the kit's DRC and LVS when OpenROAD builds a real block from them. Today it is the clock distribution that the divider will hang from: an input `cml_buf_1` on CK and CK_N drives two buffers, each of those drives two, and each of the four drives an output buffer onto a pair of block pins (Y0 to Y3 with their complements). That is 11 buffers. The netlist (`block/cml_clkdiv/cml_clkdiv.v`) is written by hand and also holds one fill cell of each size, so that every row cell of the library is placed. The divider, flip-flop and latch join it as they are built.
+`cml_clkdiv` is the library's routed block. It proves that the row cells place, route and pass the kit's DRC and LVS when OpenROAD builds a real block from them. Today it is the clock distribution that the divider will hang from: an input `cml_buf_1` on CK and CK_N drives two buffers, each of those drives two, and each of the four drives an output buffer onto a pair of block pins (Y0 to Y3 with their complements). A `cml_dff_1` retimes the first tree output on the input clock through its own `cml_buf_1`, and a `cml_latch_1` holds the third on the first tree stage, each onto a pair of block pins (RT and LQ with their complements). That is 12 buffers, a flip-flop and a latch. The netlist (`block/cml_clkdiv/cml_clkdiv.v`) is written by hand and also holds one fill cell of each size, so that every row cell of the library is placed. The dividers join it in step 6.
 
 The flow is our own OpenROAD Tcl in `block/cml_clkdiv/`, run by `make block` (and so by `make`) on the platform's technology LEF and our cell LEFs. It writes ODB, DEF, the block's Verilog and a GDS with the cells' GDS merged in by the platform's `def2stream.py`, then runs the power-grid analysis. The detailed router runs with a fixed seed. A step that fails stops the build: a placement that `check_placement` refuses, any routing violation left, an unconnected grid, a missing output, a cell that the GDS merge cannot find. Two runs with 2 and 8 threads gave the same DEF.
 
@@ -9,16 +9,16 @@ The flow is our own OpenROAD Tcl in `block/cml_clkdiv/`, run by `make block` (an
 | item | value |
 |---|---|
 | rows | three `CmlSite` rows, N, FS, N |
-| core | 181.44 µm × 68.04 µm, from (9.60, 22.68) |
-| die | 200.64 µm × 113.40 µm |
+| core | 248.64 µm × 68.04 µm, from (9.60, 22.68) |
+| die | 267.84 µm × 113.40 µm |
 | endcaps | `cml_bias_1` at both ends of every row, the right one mirrored (FN or S) |
-| utilisation | 69 % (cells and endcaps over the core, fill not counted) |
-| fill | 60 fill cells, four from the netlist and 56 from `filler_placement` |
-| pins | 10 signal pins, all on Metal4 at the bottom edge, where the pin placer put them (Metal3 on the sides and Metal4 on the top were offered too) |
+| utilisation | 65 % (cells and endcaps over the core, fill not counted) |
+| fill | 80 fill cells, four from the netlist and 76 from `filler_placement` |
+| pins | 14 signal pins, all on Metal4 at the bottom edge, where the pin placer put them (Metal3 on the sides and Metal4 on the top were offered too) |
 
 With three rows both nets have a rail shared by two rows: VEE at the bottom of row 0, VCC between rows 0 and 1, VEE between rows 1 and 2, VCC at the top of row 2. The endcaps of all three rows stand in one column at each end, so every shared rail meets two bias cells there.
 
-The core is 2 × 3.36 µm plus thirteen strap pitches of 13.44 µm wide. Each endcap is 37.92 µm wide since the bias cell took its ΔVBE/R part, and thirteen pitches keep the row cells and endcaps under 70 % of the core. The right endcap is mirrored, so that width puts its Metal4 pins on the same strap pattern as the left one's. The floorplan snaps the core to whole rows from the die's origin, which is why the margin above and below is one row height (22.68 µm) and only 9.6 µm at the sides.
+The core is 2 × 3.36 µm plus eighteen strap pitches of 13.44 µm wide. Each endcap is 37.92 µm wide since the bias cell took its ΔVBE/R part, and eighteen pitches keep the row cells, the flip-flop and the latch and the endcaps under 70 % of the core. The right endcap is mirrored, so that width puts its Metal4 pins on the same strap pattern as the left one's. The floorplan snaps the core to whole rows from the die's origin, which is why the margin above and below is one row height (22.68 µm) and only 9.6 µm at the sides.
 
 ## Power grid
 
@@ -41,17 +41,17 @@ VB is one net in the block. Inside a row it runs on each cell's Metal1 track by 
 
 ## Results
 
-From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml` (routed check) at commit c537358, the block on the cells redrawn on the picked rail.
+From `make block`, `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` and `signoff run signoff/cml.toml` (routed check) at commit 764925a, the block with the flip-flop and the latch.
 
 | figure | value |
 |---|---|
-| core area | 12345 µm² (181.44 µm × 68.04 µm), 69 % utilisation |
-| placed cells | 11 buffers, 6 endcaps, 60 fill |
-| signal wirelength | 986 µm (Metal2 228 µm, Metal3 424 µm, Metal4 334 µm), 83 vias |
-| signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 324 devices match |
-| largest rail density (ladder) | 60.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 80.2 µm |
-| largest stitch cut current (ladder) | 0.026 mA |
-| largest VEE difference, buffer to bias cell | 0.93 mV |
+| core area | 16917 µm² (248.64 µm × 68.04 µm), 65 % utilisation |
+| placed cells | 12 buffers, a flip-flop, a latch, 6 endcaps, 80 fill |
+| signal wirelength | 2091 µm (Metal2 382 µm, Metal3 828 µm, Metal4 880 µm), 133 vias |
+| signoff routed | every row cell used as drawn, KLayout DRC clean, LVS 404 devices match |
+| largest rail density (ladder) | 76.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 160.5 µm |
+| largest stitch cut current (ladder) | 0.031 mA |
+| largest VEE difference, cell to bias cell | 3.11 mV, the latch against the right endcap of row 0 |
 
 Every rail row is met. On the cells as first drawn, whose tail and load currents joined the rails' Metal1, the same block read 426.8 % and 0.419 mA (commit 7bbd5dc), and the first ladder model had read 3.59 mA beside the strap at x = 53.28 µm. The rail note tells how the rail was picked and what changed.
 

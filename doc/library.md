@@ -67,6 +67,36 @@ The flip-flop is two latches on one pair of clock followers. The master's clock 
 
 The master is the latch's four columns from the left edge, the slave the same four columns mirrored from the right edge, and the 4.80 µm pull-down column stands between them with F1 and F2 on either side: 122 sites (58.56 µm), within the plan's 60 µm for two latches and their followers. The master's Q load pair faces the slave's across the pull-downs. The master's Q_N reaches the slave's D_N along the band of the master's own cross route, and the master's Q reaches the slave's D at the far edge in the highest band. The four bands are ordered so that the two nodes of one latch are never neighbours. The pins stand on tracks 56 and 65, inside the pull-down column and symmetric about the centre line.
 
+A slow clock edge leaves master and slave transparent together, and a flip-flop wired as a toggle then runs round more than once in a clock period (design review finding 24). The characteriser finds that edge on the extracted flip-flop, its Q_N back to D, at 1 GHz with 0.5 ps steps: 59.2 ps at the typical corner and 56.3 ps at the slow one, 20 % to 80 %. CK and CK_N of both cells carry a max_transition of 0.7 times that, 41 ps and 39 ps, and the clock's slew index ends there. `tests/test_characterise_sequential.py::test_committed_clock_limit_on_the_extracted_flip_flop` runs the extracted flip-flop at the committed limit, where it toggles once a period, and just past the failing edge, where it must toggle more.
+
+### Headroom of the latch and flip-flop
+
+The stress bench holds every HBT of both cells in every static state of data and clock, with each latch's stored state set by `.ic` and checked at the end of a 300 ps hold. The largest figures of the extracted cells, from the sign-off run at commit 764925a:
+
+| point | cml_latch_1 VCE | cml_latch_1 forward VBC | cml_dff_1 VCE | cml_dff_1 forward VBC |
+|---|---|---|---|---|
+| typical, 3.15 V, 125 °C | 1.279 V, Q7 (D low, CK high) | 0.382 V, Q1 (D high, CK low, Q held high) | 1.280 V, master Q7 | 0.380 V, master Q1 |
+| typical, 3.15 V, −40 °C | 1.211 V, F1 | 0.373 V, Q2 | 1.211 V, F2 | 0.373 V, slave Q3 |
+| slow, 3.15 V, 125 °C | 1.257 V, Q7 | 0.373 V, Q1 | 1.259 V, master Q7 | 0.370 V, master Q1 |
+| slow, 2.85 V, −40 °C | not held at 2.85 V | 0.341 V, Q2 | not held at 2.85 V | 0.341 V, slave Q3 |
+
+The forward VBC of an on data or hold device is the latch's own swing, so it follows the swing to 0.382 V at 3.15 V and 125 °C, 18 mV under the 0.4 V row. The tail stays under 1.3 V and the clock followers under 1.22 V.
+
+### Timing views
+
+| figure, from `make lib` at commit 764925a | typ_3p00V_25C | slow_2p85V_125C |
+|---|---|---|
+| latch clock to Q, 8 ps edge, fan-out of one | 6.83 ps | 9.15 ps |
+| latch D to Q while transparent | 4.50 ps | 5.59 ps |
+| latch setup and hold on the falling CK, middle of the table | 2.06 ps and 6.00 ps | 2.10 ps and 7.97 ps |
+| flip-flop clock to Q, 8 ps edge, fan-out of one | 8.14 ps | 10.90 ps |
+| flip-flop setup and hold on the rising CK, middle of the table | 3.85 ps and 2.85 ps | 4.86 ps and 4.58 ps |
+| D capacitance, latch and flip-flop | 10.7 fF and 13.1 fF | 12.3 fF and 14.6 fF |
+| CK capacitance, latch and flip-flop | 3.5 fF and 2.8 fF | 3.9 fF and 3.3 fF |
+| CK max_transition | 41 ps | 39 ps |
+
+Setup and hold are the least data-to-clock times at which the output arrives within 10 % of its delay with the data far from the edge, and, where it must hold, moves towards the other state by no more than 10 % of its swing more than that. Each is searched to 0.25 ps on a 3 × 3 table of data and clock transitions, each point seeded from its neighbour, 2 to 9 runs a point. signoff's arcs check simulates every table again and finds the cell working at each setup and hold and disturbed 30 % short of it. Both corners take 703 and 715 runs, 3.5 minutes each on eight jobs. A separate ngspice deck that measures clock to Q with `meas` agrees with the table within 0.5 % (`tests/test_characterise_sequential.py`).
+
 ### cml_bias_1
 
 The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VBE/R reference with a ΔVBE/R part that holds the tail current when hot, and a follower drives the VB rail. It also brings VCC and VEE up to Metal4 bars and VB out on a Metal3 and Metal4 pin, where a block's grid and VB strap land (the cml_clkdiv block note tells how).
@@ -117,7 +147,7 @@ The table comes from `make kit_lvs` and `signoff run signoff/cml.toml --only lvs
 
 ## Measured
 
-These figures come from `signoff run signoff/cml.toml` at commit c537358, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
+The buffer, bias and primitives figures come from `signoff run signoff/cml.toml` at commit c537358, and the latch, flip-flop and stress figures from the run at commit 764925a, on the extracted netlists with a `cml_bias_1` beside each cell. The range covers both corners and, where the row asks, 2.85 V and 3.15 V at −40 °C and 125 °C.
 
 | figure | bound | measured | worst at |
 |---|---|---|---|
@@ -127,7 +157,10 @@ These figures come from `signoff run signoff/cml.toml` at commit c537358, on the
 | bias tail_ma | 1.6 to 2.4 | 1.830 to 2.197 | typical, 3.15 V, 125 °C |
 | bias startup_ok | 1 | 1 at all eight points | |
 | primitives worst_error_pct | 2 at most | 0.62 | RE of the rsil tail TS |
+| latch swing_mv | 250 to 380 | 330.1 to 375.6 | typical, 3.15 V, 125 °C |
+| latch ck_q_ps | 10 at most | 6.38 typical, 8.70 slow | slow |
+| dff ck_q_ps | 12 at most | 7.92 typical, 10.86 slow | slow |
 | stress vce_max_v | 1.6 at most, 1.4 aimed | 1.339 | XQ2 of `cml_bias_1`, typical, 125 °C, 3.15 V |
-| stress vbc_max_v | 0.4 at most | 0.329 | typical, 125 °C, 3.15 V |
+| stress vbc_max_v | 0.4 at most | 0.382 | Q1 of `cml_latch_1`, typical, 125 °C, 3.15 V |
 
 The bias cell's ΔVBE/R part holds the tail current when hot, so its lowest points at the slow corner are about the same cold and hot, and its highest is at 3.15 V and 125 °C on the typical corner.

@@ -77,16 +77,16 @@ The template now draws the picked rail, and `cml_buf_1` and `cml_bias_1` take ev
 | `cml_buf_1` | 83.8 % | 62.9 % | 0.024 mA |
 | `cml_bias_1` | 67.2 % | 56.7 % | 0.022 mA |
 
-The fill cells record no current. The bias cell is an endcap and never abuts itself, but it passes all the same, with its bars left off the straps. On the block rebuilt from these cells, `make block` and `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` at commit c537358 give:
+The fill cells record no current. The bias cell is an endcap and never abuts itself, but it passes all the same, with its bars left off the straps. On the block rebuilt from these cells, with the flip-flop and the latch of step 5, `make block` and `.venv/bin/python -m glowswing.rails build/block/cml_clkdiv` at commit 764925a give:
 
 | figure | value | limit |
 |---|---|---|
-| `rail_density_pct` | 60.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 80.2 µm | 100 % |
-| `stitch_ma` | 0.026 mA | 0.4 mA |
-| `vee_drop_mv` | 0.93 mV | 10 mV |
-| `rail_segment_ma` | 4.09 mA, all layers together | none |
+| `rail_density_pct` | 76.0 %, Metal3 of the VCC rail shared by rows 0 and 1, x = 160.5 µm | 100 % |
+| `stitch_ma` | 0.031 mA | 0.4 mA |
+| `vee_drop_mv` | 3.11 mV | 10 mV |
+| `rail_segment_ma` | 5.17 mA, all layers together | none |
 
-With the currents entering Metal3, the ladder also meets the lever rule within 1 % on the busiest bay, on that bay's own sources and on every source of the rail (`tests/test_rails.py::test_ladder_against_hand_sum_on_the_same_loads` and `test_ladder_against_hand_sum`), where Metal1 joins had pushed the sides 11 % to 41 % apart.
+With the currents entering Metal3, the ladder also meets the lever rule within 1 % on the busiest bay, on that bay's own sources and on every source of the rail (`tests/test_rails.py::test_ladder_against_hand_sum_on_the_same_loads` and `test_ladder_against_hand_sum`), where Metal1 joins had pushed the sides 11 % to 41 % apart. In the block of commit 764925a that bay loads both straps within 0.3 % (2.489 and 2.497 mA by hand, 2.500 and 2.485 mA on the ladder), so `test_ladder_against_hand_sum`, which also asks for the same side to carry more, is a listed miss there while the totals and the larger side agree within 1 %.
 
 ## What this does not cover
 
