@@ -150,7 +150,7 @@ The latch and the flip-flop were then drawn to the sketch, with one change: each
 | `cml_dff_1` | Q (SQ) | 4.4 | 7.85 | 3.08 | 4.77 |
 | `cml_dff_1` | CKF, CKF_N | 2.4 | 7.75, 6.36 | 4.47, 3.21 | 3.28, 3.15 |
 
-Every node carries more than the sketch gave. The sketch counted route to VEE only, and extraction adds 2 fF to 5.6 fF of coupling to other signal nets: within each HBT from its collector to its emitter's Metal (about 1 fF on each latch node, to EH and ED), between the master's and the slave's routes where they share the space above the upper tier, and between the two follower tracks. The master's Q is worst, because the slave's D stands at the slave's far edge and the route runs 33 µm. A first drawing, with each node's hold current in a wide Metal3 bar, read 12.7 fF on MQ before its bars were moved apart and away from the VCC rail. At the study's 1.3 GHz per fF of latch node at the slow corner the flip-flop's excess is worth several GHz to a divider drawn the same way, so the excess stays open (`plan:layout:latch_wiring`) and the divider's floorplan takes it up in step 6. Note that the sketch's capacitance is all to VEE. Coupling between the two nodes of a pair, which the differential signal sees about doubled, is not in it, and only extraction will show it.
+Every node carries more than the sketch gave. The sketch counted route to VEE only, and extraction adds 2 fF to 5.6 fF of coupling to other signal nets: within each HBT, from its collector to the metal of its emitter (about 1 fF on each latch node, to EH and ED), between the master's and the slave's routes where they share the space above the upper tier, and between the two follower tracks. The master's Q is worst, because the slave's D stands at the slave's far edge and the route runs 33 µm. A first drawing, with each node's hold current in a wide Metal3 bar, read 12.7 fF on MQ before its bars were moved apart and away from the VCC rail. At the study's 1.3 GHz per fF of latch node at the slow corner the flip-flop's excess is worth several GHz to a divider drawn the same way, so the excess stays open (`plan:layout:latch_wiring`) and the divider's floorplan takes it up in step 6. Note that the sketch's capacitance is all to VEE. Coupling between the two nodes of a pair, which the differential signal sees about doubled, is not in it, and only extraction will show it.
 
 ## The swapped clock
 
