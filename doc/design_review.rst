@@ -195,3 +195,12 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - moderate
      - A floorplan sketch first, the route lengths turned into capacitance, and the study's point quoted again before the layout.
      - The floorplan sketch and the chosen point quoted again at its wiring, 101.25 GHz typical and 67.8 GHz slow (the divider study note, section Wiring of the floorplan sketch). The finding's 65 GHz slow with 3 fF on each follower node did not hold on the study's bench, which gives 69.4 GHz there, so a femtofarad on the follower nodes costs a quarter to a fifth of one on the latch nodes. ``make wiring`` (``glowswing/wiring.py`` and its tests) holds the drawn cells against the sketch: the latch's nodes carry 5.1 and 5.3 fF and the flip-flop's 7.5 to 10.8 fF against the sketch's 3.9 to 4.4 fF, counting coupling to other signal nets, which the sketch left out. The excess stays open as ``plan:layout:latch_wiring`` until the divider is drawn in step 6.
+
+Where step 5 departs from the plan
+----------------------------------
+
+Three measurements of step 5 disagree with the plan, and the library follows the measurements.
+
+- The plan writes an npn13G2 in the CDL with m = Nx. The kit's KLayout LVS deck takes m for devices in parallel and pairs the eight-emitter Q5 of ``cml_bias_1`` written that way only with a parameter warning, which fails its run, so every CDL gives the emitter count as Nx with m = 1. ``make kit_lvs`` and ``tests/test_kit_lvs.py`` hold it (the library note, section Schematics).
+- Finding 27 gives 65 GHz at the slow corner with 3 fF on each clock follower node. The study's bench gives 69.4 GHz there and 104.1 GHz typical, so a femtofarad on a follower node costs a quarter to a fifth of one on a latch node (the divider study note, section Wiring of the floorplan sketch).
+- The plan's floorplan puts the latch's data pair and hold pair side by side in the order of the sketch. Drawn that way, each node's hold current ran 13 µm sideways beside the other node's and the first flip-flop read 12.7 fF on the master's Q. The cells put each node's two collectors side by side under its load instead (Q1, Q3, Q4, Q2), with the data pair's common emitter between the tiers. The drawn nodes still carry more than the sketch, which stays open as ``plan:layout:latch_wiring``.
