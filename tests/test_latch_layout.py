@@ -1,6 +1,7 @@
 import json
 import math
 from collections import Counter, defaultdict
+from dataclasses import replace
 from itertools import product
 from pathlib import Path
 
@@ -464,3 +465,17 @@ def test_build_writes_both_cells_and_their_joins(tmp_path, latch_cell, flipflop_
         assert (tmp_path / f"{cell.name}.gds").stat().st_size > 0
         record = json.loads((tmp_path / f"{cell.name}.joins.json").read_text())
         assert record == {"cell": cell.name, "joins": list(cell.info["rail_joins"])}
+
+
+# the clock track between a follower and its pull-down
+
+def test_follower_track_just_past_its_current_is_refused():
+    size = latch.sizing(1, 2.25, 350.0, 0.75)
+    device = primitives.add_hbt(gf.Component(), 0.0, 0.0, 1)
+    latch.follower_current(gf.Component(), device, 3.0, size, latch.CLOCK_TRACK_Y["ckf"])
+    limit = latch.FOLLOWER_TRACK_WIDTH * tech.EM_METAL_MA_PER_UM
+    heavy = replace(size, values=replace(size.values, follower_worst_ma=limit + 0.01))
+    with pytest.raises(ValueError, match="too narrow for the follower's current"):
+        latch.follower_current(gf.Component(), device, 3.0, heavy, latch.CLOCK_TRACK_Y["ckf"])
+    exact = replace(size, values=replace(size.values, follower_worst_ma=limit))
+    latch.follower_current(gf.Component(), device, 3.0, exact, latch.CLOCK_TRACK_Y["ckf"])

@@ -16,11 +16,11 @@ module cml_latch_1 (D, D_N, CK, CK_N, Q, Q_N);
   assign Q_N = ~iq;
 
   specify
-    (D => Q) = (4.493, 3.892);
-    (posedge CK => (Q : D)) = (6.225, 6.211);
-    (D => Q_N) = (4.497, 3.890);
-    (posedge CK => (Q_N : D)) = (6.211, 6.225);
-    $setup(D, negedge CK, 10.957);
+    (D => Q) = (4.499, 3.898);
+    (posedge CK => (Q : D)) = (6.245, 6.230);
+    (D => Q_N) = (4.504, 3.896);
+    (posedge CK => (Q_N : D)) = (6.230, 6.245);
+    $setup(D, negedge CK, 10.904);
     $hold(negedge CK, D, 22.375);
   endspecify
 endmodule

@@ -31,9 +31,11 @@ NARROW_ENCLOSURE = buf.NARROW_ENCLOSURE
 # longest route, the master's Q to the slave's far edge, runs highest.
 BAND = {"sn": 16.10, "mn": 16.95, "sp": 17.80, "mp": 18.65}
 
-# the hold pair's common emitter covers the lower part of each emitter only, away from its collector
-HOLD_EMITTER_HEIGHT = 1.15
 THIN_WIDTH = 0.3
+
+# a follower's current runs along its clock track to the pull-down, 0.91 mA at worst
+FOLLOWER_TRACK_WIDTH = 0.5
+PULLDOWN_VIA_HEIGHT = 0.9
 EMITTER_BAND = (9.10, 10.45)
 
 # clock follower tracks under the lower tier, CKF low and CKF_N high, 1.3 um apart
@@ -269,11 +271,9 @@ def draw_core(component: gf.Component, size: Sizing, side: Side, states: tuple[s
     # hold pair: common emitter on Metal3, fed straight up from Q6
     rect(component, tech.METAL2, Box(q6.collector.x1, q6.collector.y2, q6.collector.x2, q3.emitter.y1))
     for device in (q3, q4):
-        emitter = device.emitter
-        primitives.via_array(component, Box(emitter.x1, emitter.y1, emitter.x2, emitter.y1 + HOLD_EMITTER_HEIGHT),
-                             tech.VIA2, worst)
+        primitives.via_array(component, device.emitter, tech.VIA2, worst)
     left, right = span(q3.emitter, q4.emitter)
-    rect(component, tech.METAL3, Box(left, q3.emitter.y1, right, q3.emitter.y1 + HOLD_EMITTER_HEIGHT))
+    rect(component, tech.METAL3, Box(left, q3.emitter.y1, right, q3.emitter.y2))
 
     # data pair: common emitter in a wide bar between the tiers, from Q5 up into both ends
     band = EMITTER_BAND
@@ -361,11 +361,21 @@ def vcc_leg(component: gf.Component, device: HbtTerminals, x1: float, x2: float,
     template.upper_join(component, "VCC", (x1, x2), size.values.follower_worst_ma, size.follower_ma)
 
 
-def follower_emitter(component: gf.Component, device: HbtTerminals, track_y: float) -> None:
+def follower_emitter(component: gf.Component, device: HbtTerminals, track_y: float, needed_ma: float) -> None:
     """A follower's emitter straight down on Metal2 to its clock track."""
     emitter = device.emitter
     rect(component, tech.METAL2, Box(emitter.x1, track_y, emitter.x2, emitter.y1))
-    via2_at(component, emitter.x1, emitter.x2, (track_y, tech.snap(track_y + THIN_WIDTH)))
+    via2_at(component, emitter.x1, emitter.x2, (track_y, tech.snap(track_y + FOLLOWER_TRACK_WIDTH)), needed_ma)
+
+
+def follower_current(component: gf.Component, follower: HbtTerminals, strip_x: float, size: Sizing,
+                     track_y: float) -> None:
+    """The clock track widened between a follower and its pull-down, which carries the follower's current."""
+    left = min(follower.emitter.x1, strip_x - primitives.HEAD_WIDENING_UM)
+    right = max(follower.emitter.x2, strip_x + size.pulldown.width_um + primitives.HEAD_WIDENING_UM)
+    if FOLLOWER_TRACK_WIDTH * tech.EM_METAL_MA_PER_UM < size.values.follower_worst_ma:
+        raise ValueError("the clock track is too narrow for the follower's current")
+    rect(component, tech.METAL3, Box(left, track_y, right, tech.snap(track_y + FOLLOWER_TRACK_WIDTH)))
 
 
 def follower_base(component: gf.Component, device: HbtTerminals, sign: int) -> Box:
@@ -401,7 +411,8 @@ def pulldown(component: gf.Component, x: float, size: Sizing, track_y: float) ->
     template.upper_join(component, "VEE", (ends.bottom.x1, ends.bottom.x2), size.values.follower_worst_ma,
                         size.follower_ma)
     rect(component, tech.METAL2, Box(ends.top.x1, track_y, ends.top.x2, ends.top.y2))
-    via2_at(component, ends.top.x1, ends.top.x2, (track_y, tech.snap(track_y + THIN_WIDTH)))
+    via2_at(component, ends.top.x1, ends.top.x2, (track_y, tech.snap(track_y + PULLDOWN_VIA_HEIGHT)),
+            size.values.follower_worst_ma)
     return ends.outline
 
 
@@ -489,12 +500,15 @@ def draw_latch(component: gf.Component, nx: int, tail_ma: float, swing_mv: float
     f2 = primitives.add_hbt(component, tech.snap(EDGE_MARGIN + 4 * column + gap + column / 2), lower_y, nx)
 
     # F1 makes CKF for the data pair's clock, F2 CKF_N for the hold pair's
-    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
-    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
+    worst = size.values.follower_worst_ma
+    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"], worst)
+    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"], worst)
     leg = tech.snap(f1.base.center[0] + VCC_LEG_OFFSET)
     vcc_leg(component, f1, leg, tech.snap(leg + VCC_LEG_WIDTH), size)
     vcc_leg(component, f2, f2.collector.x1, f2.collector.x2, size)
     first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    follower_current(component, f1, first, size, CLOCK_TRACK_Y["ckf"])
+    follower_current(component, f2, second, size, CLOCK_TRACK_Y["ckf_n"])
     clock_track(component, "ckf", [clock_tap(component, core.q5, CLOCK_TRACK_Y["ckf"], 1), first + 0.5])
     clock_track(component, "ckf_n", [clock_tap(component, core.q6, CLOCK_TRACK_Y["ckf_n"], 1), f2.emitter.x2 - 0.25])
 
@@ -553,13 +567,16 @@ def draw_flipflop(component: gf.Component, nx: int, tail_ma: float, swing_mv: fl
     f1, f2 = master.follower, slave.follower
 
     # F1 makes CKF for the master's hold pair and the slave's data pair, F2 CKF_N for the others
-    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"])
-    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"])
+    worst = size.values.follower_worst_ma
+    follower_emitter(component, f1, CLOCK_TRACK_Y["ckf"], worst)
+    follower_emitter(component, f2, CLOCK_TRACK_Y["ckf_n"], worst)
     leg = tech.snap(f1.base.center[0] + VCC_LEG_OFFSET)
     vcc_leg(component, f1, leg, tech.snap(leg + VCC_LEG_WIDTH), size)
     leg = tech.snap(f2.base.center[0] - VCC_LEG_OFFSET)
     vcc_leg(component, f2, tech.snap(leg - VCC_LEG_WIDTH), leg, size)
-    pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    first, second = pulldowns(component, size, EDGE_MARGIN + 4 * column, gap, f1, f2)
+    follower_current(component, f1, first, size, CLOCK_TRACK_Y["ckf"])
+    follower_current(component, f2, second, size, CLOCK_TRACK_Y["ckf_n"])
     clock_track(component, "ckf", [clock_tap(component, master.q6, CLOCK_TRACK_Y["ckf"], 1),
                                    clock_tap(component, slave.q5, CLOCK_TRACK_Y["ckf"], -1)])
     clock_track(component, "ckf_n", [clock_tap(component, master.q5, CLOCK_TRACK_Y["ckf_n"], 1),
