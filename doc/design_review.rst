@@ -194,7 +194,7 @@ These findings came from a reading of steps 4 to 6 with the project's benches an
      - Two latches side by side need about 34 µm of route on each latch node and the follower nodes span both latches, which the study's 3 fF per node did not carry.
      - moderate
      - A floorplan sketch first, the route lengths turned into capacitance, and the study's point quoted again before the layout.
-     - The floorplan sketch and the chosen point quoted again at its wiring, 101.25 GHz typical and 67.8 GHz slow (the divider study note, section Wiring of the floorplan sketch). The finding's 65 GHz slow with 3 fF on each follower node did not hold on the study's bench, which gives 69.4 GHz there, so a femtofarad on the follower nodes costs a quarter to a fifth of one on the latch nodes. ``make wiring`` (``glowswing/wiring.py`` and its tests) holds the drawn cells against the sketch: the latch's nodes carry 5.1 and 5.3 fF and the flip-flop's 7.5 to 10.8 fF against the sketch's 3.9 to 4.4 fF, counting coupling to other signal nets, which the sketch left out. The excess stays open as ``plan:layout:latch_wiring`` until the divider is drawn in step 6.
+     - The floorplan sketch and the chosen point quoted again at its wiring, 101.25 GHz typical and 67.8 GHz slow (the divider study note, section Wiring of the floorplan sketch). The finding's 65 GHz slow with 3 fF on each follower node did not hold on the study's bench, which gives 69.4 GHz there, so a femtofarad on the follower nodes costs a quarter to a fifth of one on the latch nodes. ``make wiring`` (``glowswing/wiring.py`` and its tests) holds the drawn cells against the sketch: the latch's nodes carry 5.2 and 5.4 fF and the flip-flop's 7.6 to 10.8 fF against the sketch's 3.9 to 4.4 fF, counting coupling to other signal nets, which the sketch left out. The excess stays open as ``plan:layout:latch_wiring`` until the divider is drawn in step 6.
 
 Where step 5 departs from the plan
 ----------------------------------

@@ -137,20 +137,20 @@ At the sketch's wiring the chosen point reaches 101.25 GHz typical and 67.8 GHz 
 
 The extracted divider is measured against the sketch's row, so that a shortfall points at the layout and not at the sketch.
 
-The latch and the flip-flop were then drawn to the sketch, with one change: each latch node's two collectors stand side by side under its load, which moves the data pair to the ends of each latch and its common emitter into a bar between the tiers, because with the sketch's order the hold pair's tail current ran 13 µm sideways in 1.35 µm bars beside the other node's. `make wiring` sums every extracted capacitor on each node of the netlists that `signoff extract` writes, at commit 764925a. The lone latch is held to the master's figures, the sketch's nearest, and the flip-flop's slave nodes leave out the sketch's 0.5 fF to the divider's output stage.
+The latch and the flip-flop were then drawn to the sketch, with one change: each latch node's two collectors stand side by side under its load, which moves the data pair to the ends of each latch and its common emitter into a bar between the tiers, because with the sketch's order the hold pair's tail current ran 13 µm sideways in 1.35 µm bars beside the other node's. `make wiring` sums every extracted capacitor on each node of the netlists that `signoff extract` writes, at commit ec1336d. The lone latch is held to the master's figures, the sketch's nearest, and the flip-flop's slave nodes leave out the sketch's 0.5 fF to the divider's output stage.
 
 | cell | node | sketch (fF) | extracted (fF) | to VCC, VEE and VB (fF) | to other signal nets (fF) |
 |---|---|---|---|---|---|
-| `cml_latch_1` | Q_N | 3.9 | 5.08 | 2.96 | 2.12 |
-| `cml_latch_1` | Q | 4.4 | 5.32 | 3.20 | 2.12 |
-| `cml_latch_1` | CKF, CKF_N | 2.4 | 5.46, 5.23 | 2.79, 2.83 | 2.66, 2.40 |
-| `cml_dff_1` | MQ_N | 3.9 | 8.86 | 4.05 | 4.82 |
-| `cml_dff_1` | MQ | 4.4 | 10.75 | 5.16 | 5.59 |
-| `cml_dff_1` | Q_N (SQ_N) | 3.9 | 7.49 | 3.31 | 4.18 |
-| `cml_dff_1` | Q (SQ) | 4.4 | 7.85 | 3.08 | 4.77 |
-| `cml_dff_1` | CKF, CKF_N | 2.4 | 7.75, 6.36 | 4.47, 3.21 | 3.28, 3.15 |
+| `cml_latch_1` | Q_N | 3.9 | 5.16 | 2.95 | 2.20 |
+| `cml_latch_1` | Q | 4.4 | 5.37 | 3.20 | 2.17 |
+| `cml_latch_1` | CKF, CKF_N | 2.4 | 5.56, 5.33 | 2.83, 2.87 | 2.73, 2.46 |
+| `cml_dff_1` | MQ_N | 3.9 | 8.93 | 4.04 | 4.89 |
+| `cml_dff_1` | MQ | 4.4 | 10.80 | 5.16 | 5.64 |
+| `cml_dff_1` | Q_N (SQ_N) | 3.9 | 7.58 | 3.30 | 4.27 |
+| `cml_dff_1` | Q (SQ) | 4.4 | 7.89 | 3.08 | 4.82 |
+| `cml_dff_1` | CKF, CKF_N | 2.4 | 7.86, 6.46 | 4.51, 3.25 | 3.35, 3.22 |
 
-Every node carries more than the sketch gave. The sketch counted route to VEE only, and extraction adds 2 fF to 5.6 fF of coupling to other signal nets: within each HBT, from its collector to the metal of its emitter (about 1 fF on each latch node, to EH and ED), between the master's and the slave's routes where they share the space above the upper tier, and between the two follower tracks. The master's Q is worst, because the slave's D stands at the slave's far edge and the route runs 33 µm. A first drawing, with each node's hold current in a wide Metal3 bar, read 12.7 fF on MQ before its bars were moved apart and away from the VCC rail. At the study's 1.3 GHz per fF of latch node at the slow corner the flip-flop's excess is worth several GHz to a divider drawn the same way, so the excess stays open (`plan:layout:latch_wiring`) and the divider's floorplan takes it up in step 6. Note that the sketch's capacitance is all to VEE. Coupling between the two nodes of a pair, which the differential signal sees about doubled, is not in it, and only extraction will show it.
+Every node carries more than the sketch gave. The sketch counted route to VEE only, and extraction adds 2.2 fF to 5.6 fF of coupling to other signal nets: within each HBT, from its collector to the metal of its emitter (about 1 fF on each latch node, to EH and ED), between the master's and the slave's routes where they share the space above the upper tier, and between the two follower tracks. The master's Q is worst, because the slave's D stands at the slave's far edge and the route runs 33 µm. A first drawing, with each node's hold current in a wide Metal3 bar, read 12.7 fF on MQ before its bars were moved apart and away from the VCC rail. At the study's 1.3 GHz per fF of latch node at the slow corner the flip-flop's excess is worth several GHz to a divider drawn the same way, so the excess stays open (`plan:layout:latch_wiring`) and the divider's floorplan takes it up in step 6. Note that the sketch's capacitance is all to VEE. Coupling between the two nodes of a pair, which the differential signal sees about doubled, is not in it, and only extraction will show it.
 
 ## The swapped clock
 

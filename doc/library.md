@@ -57,7 +57,7 @@ The latch is series-gated. Its data pair Q1 and Q2 and its cross-coupled hold pa
 | RL | loads, 155.6 Ω a side | three 0.8 µm × 1.185 µm strips a side |
 | F1, F2 | clock followers on CK and CK_N | npn13G2, Nx = 1, 2.66 kΩ pull-down as one 0.8 µm × 8.025 µm strip |
 
-The latch is five HBT columns and a 4.80 µm column for the two pull-downs, 80 sites (38.40 µm). From the left, the upper tier holds Q1, Q3, Q4 and Q2 and the lower tier Q7, Q6, Q5 and F1, with F2 past the pull-downs. The two collectors of each latch node stand side by side under that node's load (Q1 and Q3 under the Q_N load, Q4 and Q2 under the Q load), so the tail current of either pair runs straight up into the load's own Metal2 bar and no latch node carries it sideways. The data pair's common emitter joins its two ends of the latch through a 1.35 µm Metal3 bar between the tiers, and the hold pair's common emitter is a short Metal3 bar over Q3 and Q4. The bases of Q3 and Q4 reach the other node on thin Metal3 in two bands 1.4 µm apart above the upper tier, and the two follower nodes run under the lower tier, also 1.4 µm apart, so the two nodes of a pair never run side by side. All three pin pairs stand on tracks 27 and 52, symmetric about the centre line with 24 tracks between them.
+The latch is five HBT columns and a 4.80 µm column for the two pull-downs, 80 sites (38.40 µm). From the left, the upper tier holds Q1, Q3, Q4 and Q2 and the lower tier Q7, Q6, Q5 and F1, with F2 past the pull-downs. The two collectors of each latch node stand side by side under that node's load (Q1 and Q3 under the Q_N load, Q4 and Q2 under the Q load), so the tail current of either pair runs straight up into the load's own Metal2 bar and no latch node carries it sideways. The data pair's common emitter joins its two ends of the latch through a 1.35 µm Metal3 bar between the tiers, and the hold pair's common emitter is a short Metal3 bar over Q3 and Q4. The bases of Q3 and Q4 reach the other node on thin Metal3 in two bands 1.4 µm apart above the upper tier, and the two follower nodes run under the lower tier 1.3 µm apart, so the two nodes of a pair never run side by side. Each follower's own current reaches its pull-down along 0.5 µm of its track and four Via2. All three pin pairs stand on tracks 27 and 52, symmetric about the centre line with 24 tracks between them.
 
 The generator `cml_latch(nx, tail_ma, swing_mv, follower_ma)` derives RL, RE and the pull-down as the buffer's does, with the follower's pull-down taken from VBE at its current with its base at the middle of the levels (VCC − 0.15 V), and sizes every strip for the simulated worst current of its parameter set. It refuses a swing outside 250 mV to 380 mV before drawing, counting the loads as their strips are drawn, and a current over ICMAX in a tail or a follower. Only the library's set draws today: a tail of 1 mA leaves RE too long to fit under the tail, and Nx = 2 leaves no room for the tail's base leg beside RE.
 
