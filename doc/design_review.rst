@@ -204,3 +204,8 @@ Three measurements of step 5 disagree with the plan, and the library follows the
 - The plan writes an npn13G2 in the CDL with m = Nx. The kit's KLayout LVS deck takes m for devices in parallel and pairs the eight-emitter Q5 of ``cml_bias_1`` written that way only with a parameter warning, which fails its run, so every CDL gives the emitter count as Nx with m = 1. ``make kit_lvs`` and ``tests/test_kit_lvs.py`` hold it (the library note, section Schematics).
 - Finding 27 gives 65 GHz at the slow corner with 3 fF on each clock follower node. The study's bench gives 69.4 GHz there and 104.1 GHz typical, so a femtofarad on a follower node costs a quarter to a fifth of one on a latch node (the divider study note, section Wiring of the floorplan sketch).
 - The plan's floorplan puts the latch's data pair and hold pair side by side in the order of the sketch. Drawn that way, each node's hold current ran 13 µm sideways beside the other node's and the first flip-flop read 12.7 fF on the master's Q. The cells put each node's two collectors side by side under its load instead (Q1, Q3, Q4, Q2), with the data pair's common emitter between the tiers. The drawn nodes still carry more than the sketch, which stays open as ``plan:layout:latch_wiring``.
+
+Base current of a row of tails
+------------------------------
+
+- The bias and rail notes counted a tail's base current at 3 µA. The extracted cells give 4.2 µA typical and 9.4 µA slow at 125 °C, and one ``cml_bias_1`` feeds at most 27 ``cml_buf_1`` tails (sign-off row bias_row_tail).

@@ -69,7 +69,7 @@ With Q5 the cell is 79 sites (37.92 µm) wide. The block's grid runs its own str
 
 ## Results
 
-Schematic level, kit models, the tail of `cml_buf_1` as load. The typical corner is tt with hbt_typ and res_typ, and the slow corner is ss with hbt_wcs, res_wcs and cap_wcs. The bench tail is the mirrored tail of `benches/bias.sp` with its collector at VCC − 1.8 V. The buffer columns come from `cml_buf_1` biased by the cell, with inputs at VCC and VCC − 0.3 V. The droop is the fall of VB when 60 µA is drawn from it (20 tails at 3 µA). VCE is limited only at 3.15 V.
+Schematic level, kit models, the tail of `cml_buf_1` as load. The typical corner is tt with hbt_typ and res_typ, and the slow corner is ss with hbt_wcs, res_wcs and cap_wcs. The bench tail is the mirrored tail of `benches/bias.sp` with its collector at VCC − 1.8 V. The buffer columns come from `cml_buf_1` biased by the cell, with inputs at VCC and VCC − 0.3 V. The droop is the fall of VB when a 60 µA sink is added to it. VCE is limited only at 3.15 V.
 
 | corner | VCC (V) | T (°C) | bench tail (mA) | startup_ok | buffer tail (mA) | swing (mV) | VB droop (mV) | largest VCE (V) | largest VBC (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,27 @@ Made by `.venv/bin/python benches/bias_startup.py --junctions` on the schematic 
 
 The bench tail stays within 1.6 mA to 2.4 mA, from 1.830 mA (slow, 2.85 V, 125 °C) to 2.197 mA (typical, 3.15 V, 125 °C), and no longer falls when hot. The largest VCE at 3.15 V is 1.339 V, on the reference HBT Q2 at the typical corner and 125 °C, 61 mV under the 1.4 V aim. Q2's VCE is VCC less the VBEs of Q1 and Q3 and the drop on RE, none of which RD touches. Q3 peaks at 1.323 V (slow, −40 °C). The 1.51 V at 2.85 V is Q3 too, where VCE is not limited. The spec run on the extracted cells (under Metal4 pins) gives 1.3386 V on Q2 and 1.3226 V on Q3. The largest forward VBC is 0.329 V, on a pair device of the buffer at the typical corner, 3.15 V and 125 °C. Within the bias cell it is 0.215 V on Q2, and Q5 sits at VBC = 0.
 
-VB falls by 6 mV to 10 mV under 60 µA of base current, which is more than the 1 mV aimed for. The follower runs at 0.3 mA, so its emitter resistance is about 90 Ω, and the tail current falls by about 2.3 %. The drop scales with the load, so a row fed from both ends sees half of it. Running Q4 at more current lowers the drop in proportion and adds to the cell's current.
+VB falls by 6 mV to 10 mV under a 60 µA sink, which is more than the 1 mV aimed for. The follower runs at 0.3 mA, so its emitter resistance is about 90 Ω. The drop scales with the load, so a row fed from both ends sees half of it. Running Q4 at more current lowers the drop in proportion and adds to the cell's current.
+
+## Tails on one endcap
+
+Every tail on VB takes its base current from the follower. On the extracted cells a `cml_buf_1` tail draws 4.2 µA at the typical corner (3.0 V, 25 °C) and 9.4 µA at the slow corner (2.85 V, 125 °C), where the HBT's current gain at 2 mA falls to about 170, and up to 11.1 µA at 3.15 V and 125 °C. A row of real tails therefore droops VB several times further at the slow corner and 125 °C than at the typical corner, and further than the 60 µA sink above. The bench `benches/bias_row.sp` puts `cml_buf_1` cells with static inputs on the VB of one `cml_bias_1`, with no rail resistance, and measures one tail on an endcap of its own, one in a row of 27 and one in a row of 28. The sign-off row bias_row_tail holds the tail in a row of 27 to bias_tail's 1.6 mA to 2.4 mA at both corners, 2.85 V and 3.15 V, −40 °C and 125 °C.
+
+| corner | VCC (V) | T (°C) | one tail (mA) | tail of 27 (mA) | base current (µA) | VB droop with 27 (mV) | tail of 28 (mA) |
+|---|---|---|---|---|---|---|---|
+| typ | 3.00 | 25 | 2.086 | 2.001 | 4.18 | 12.2 | 1.998 |
+| typ | 2.85 | −40 | 1.986 | 1.949 | 2.09 | 5.4 | 1.948 |
+| typ | 2.85 | 125 | 2.029 | 1.869 | 6.56 | 23.4 | 1.864 |
+| typ | 3.15 | −40 | 2.139 | 2.096 | 2.47 | 6.2 | 2.094 |
+| typ | 3.15 | 125 | 2.216 | 2.033 | 7.67 | 26.1 | 2.027 |
+| slow | 2.85 | −40 | 1.823 | 1.766 | 3.19 | 9.2 | 1.764 |
+| slow | 2.85 | 125 | 1.847 | 1.611 | 9.40 | 38.4 | 1.596 |
+| slow | 3.15 | −40 | 1.969 | 1.903 | 3.75 | 10.4 | 1.901 |
+| slow | 3.15 | 125 | 2.020 | 1.771 | 11.05 | 39.8 | 1.763 |
+
+Made by `signoff sim signoff/cml.toml bias_row` on the extracted cells at commit 68c6c75, and at 3.0 V and 25 °C with `--corner typ_3p00V_25C --at vdd=3.0 --at temp=25`. The droop is VB of the lone tail's endcap less VB of the row's.
+
+One `cml_bias_1` can feed at most 27 `cml_buf_1` tails. At the slow corner, 2.85 V and 125 °C, a tail of 27 carries 1.611 mA and a tail of 28 carries 1.596 mA, under bias_tail's 1.6 mA. We have not run rows of latches or flip-flops. Their tails run at 2.25 mA and draw more base current each, so a `cml_latch_1` counts as more than one tail and a `cml_dff_1` as more than two.
 
 ## Device bench
 

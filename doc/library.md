@@ -1,6 +1,6 @@
 # Glowswing CML cells
 
-The library holds current-mode logic cells on the npn13G2 HBT of IHP SG13G2. Every CML pin sits at one level: a high is VCC and a low is VCC − 300 mV, so any output can drive any input. Each cell steers a tail current of 2 mA through a differential pair into rppd loads, and every tail takes its current from the VB rail that a `cml_bias_1` at the end of the row drives.
+The library holds current-mode logic cells on the npn13G2 HBT of IHP SG13G2. Every CML pin sits at one level: a high is VCC and a low is VCC − 300 mV, so any output can drive any input. Each cell steers a tail current of 2 mA through a differential pair into rppd loads, and every tail takes its current from the VB rail that a `cml_bias_1` at the end of the row drives. One `cml_bias_1` can feed at most 27 `cml_buf_1` tails (the bias note, section Tails on one endcap).
 
 ## Row template
 
@@ -94,6 +94,8 @@ The forward VBC of an on data or hold device is the latch's own swing, so it fol
 | D capacitance, latch and flip-flop | 10.7 fF and 13.1 fF | 12.3 fF and 14.6 fF |
 | CK capacitance, latch and flip-flop | 3.5 fF and 2.8 fF | 3.9 fF and 3.3 fF |
 | CK max_transition | 41 ps | 39 ps |
+
+Every table starts from a thermally settled state. Each `cml_buf_1` edge starts from the operating point of the other input state, and each latch and flip-flop run starts from an operating point with CK and CK_N level, as under a running clock, before a short prelude sets the stored state. The kit's npn13G2 heats itself with a time constant of 4.9 ns (Rth · Cth of the model card at Nx = 1), so at the slowest input edges (64 ps) a delay taken within a few nanoseconds of earlier switching can be well short of its table.
 
 Setup and hold are the least data-to-clock times at which the output arrives within 10 % of its delay with the data far from the edge, and, where it must hold, moves towards the other state by no more than 10 % of its swing more than that. Each is searched to 0.25 ps on a 3 × 3 table of data and clock transitions, each point seeded from its neighbour, 2 to 9 runs a point. signoff's arcs check simulates every table again and finds the cell working at each setup and hold and disturbed 30 % short of it. Both corners take 703 and 715 runs, 3.5 minutes each on eight jobs. A separate ngspice deck that measures clock to Q with `meas` agrees with the table within 0.5 % (`tests/test_characterise_sequential.py`).
 

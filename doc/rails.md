@@ -94,4 +94,4 @@ With the currents entering Metal3, the ladder also meets the lever rule within 1
 - Both rows' cells are in line, which is the worst case for facing clusters. Rows out of line are covered only through the block's own check.
 - The densities are taken on drawn widths. The line width delta (section 2.13, down to −56 nm for Metal3) would take the 84 % to 85 %.
 - The Via3 arrays under the straps are taken as ideal sinks, and the straps themselves, Metal5 and TopMetal1 are not judged. The VCC drop is not judged either.
-- Base currents are left out of the recorded joins. The tails' bases take about 3 µA each from VB (the bias note), 0.15 % of a tail.
+- Base currents are left out of the recorded joins. A tail's base takes 4.2 µA from VB at the typical corner and up to 11.1 µA at the slow corner, 3.15 V and 125 °C (the bias note, section Tails on one endcap), 0.2 % to 0.6 % of a tail.
