@@ -95,7 +95,7 @@ The forward VBC of an on data or hold device is the latch's own swing, so it fol
 | CK capacitance, latch and flip-flop | 3.5 fF and 2.8 fF | 3.9 fF and 3.3 fF |
 | CK max_transition | 41 ps | 39 ps |
 
-Every table starts from a thermally settled state. Each `cml_buf_1` edge starts from the operating point of the other input state, and each latch and flip-flop run starts from an operating point with CK and CK_N level, as under a running clock, before a short prelude sets the stored state. The kit's npn13G2 heats itself with a time constant of 4.9 ns (Rth · Cth of the model card at Nx = 1), so at the slowest input edges (64 ps) a delay taken within a few nanoseconds of earlier switching can be well short of its table.
+Every table starts from a thermally settled state. Each `cml_buf_1` edge starts from the operating point of the other input state, and each latch and flip-flop run starts from an operating point with CK and CK_N level, as under a running clock, before a short prelude sets the stored state. The kit's npn13G2 heats itself with a time constant of 4.9 ns (Rth · Cth of the model card at Nx = 1), so at the slowest input edges (64 ps) a delay can be well short of its table when the cell has switched within the last few time constants, as under a running clock.
 
 Setup and hold are the least data-to-clock times at which the output arrives within 10 % of its delay with the data far from the edge, and, where it must hold, moves towards the other state by no more than 10 % of its swing more than that. Each is searched to 0.25 ps on a 3 × 3 table of data and clock transitions, each point seeded from its neighbour, 2 to 9 runs a point. signoff's arcs check simulates every table again and finds the cell working at each setup and hold and disturbed 30 % short of it. Both corners take 703 and 715 runs, 3.5 minutes each on eight jobs. A separate ngspice deck that measures clock to Q with `meas` agrees with the table within 0.5 % (`tests/test_characterise_sequential.py`).
 
