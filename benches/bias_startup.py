@@ -26,7 +26,7 @@ SWING_MIN_MV = 250.0
 SWING_MAX_MV = 380.0
 VCE_MAX_V = 1.6
 VBC_MAX_V = 0.4
-ROW_TAILS = 20
+DROOP_SINK_A = 60e-6
 INPUT_SWING_V = 0.3
 
 BIAS_HBTS = ("xq1", "xq2", "xq3", "xq4", "xq5")
@@ -144,8 +144,8 @@ def static_deck(vdd: float, bias_cdl: Path = BIAS_CDL, buffer_cdl: Path = BUFFER
         *probe_lines("xbias", BIAS_PORTS, bias, "alow"),
         *probe_lines("xbuf", BUFFER_PORTS, buffer, "alow"),
         "",
-        "* a row of tails on VB, their base currents as one source",
-        f"alter irow dc = {ROW_TAILS * 3e-6:g}",
+        "* a 60 uA sink on VB for the droop figure",
+        f"alter irow dc = {DROOP_SINK_A:g}",
         "op",
         "let vb_row_v = v(vb)",
         "let tail_row_ma = i(vbufee) * 1e3",
