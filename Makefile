@@ -15,7 +15,7 @@ CELLS   := cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_
 CORNERS := typ_3p00V_25C slow_2p85V_125C
 JOBS    ?= $(shell nproc)
 
-.PHONY: all env gds lef extract lib verilog block views heads wiring kit_lvs study rail_study test pytest signoff lock clean
+.PHONY: all env gds lef extract lib verilog block views heads wide_space wiring kit_lvs study rail_study test pytest signoff lock clean
 
 all: env gds lef lib verilog block
 
@@ -40,6 +40,11 @@ gds: env
 # Metal1 and Via1 of every resistor head against its strip's current, and the cuts of every rail join
 heads: gds
 	$(PY) -m glowswing.heads build/gds cml_buf_1 cml_latch_1 cml_dff_1 cml_bias_1 cml_primitives
+
+# space beside wide metal (M1.e, M2.e to M5.e and the f rules) in every cell, in abutted rows and in the
+# routed block, which the kit's deck does not find between two wide lines
+wide_space: gds
+	$(PY) -m glowswing.wide_space build/gds $(CELLS) --rows $(ROW_CELLS) --block $(BLOCK)/cml_clkdiv.gds
 
 # extracted capacitance of every latch node against the floorplan sketch of the divider study
 wiring: extract
@@ -102,7 +107,7 @@ rail_study: gds
 	cat build/study/rails.txt
 
 # tests and sign-off
-test: all heads pytest signoff
+test: all heads wide_space pytest signoff
 
 pytest: env
 	$(PY) -m pytest -q tests

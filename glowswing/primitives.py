@@ -28,6 +28,8 @@ VIA_PITCH_UM = 0.41
 VIA_ENCLOSURE_UM = 0.05
 # wider cut spacing in one direction of an array of more than 3 by 3 cuts
 VIA_ARRAY_PITCH_UM = 0.48
+# Metal2 space beside a line wider than 0.39 um over a run of more than 1.0 um (M2.e)
+METAL2_WIDE_SPACE_UM = 0.24
 
 # resistor strips
 STRIP_WIDTH_STEP_UM = 0.1
@@ -378,11 +380,17 @@ def add_hbt(component: gf.Component, x: float, y: float, nx: int = 1) -> HbtTerm
 
     # The kit's collector and base strips enclose their contact bars by 0.04 um across;
     # we widen them to the 0.05 um that the contact bar rules ask for.
-    landing = Box(collector_strip.left, collector_strip.bottom - 0.01,
-                  collector_strip.right, collector_strip.bottom + 0.84).moved(x, y)
+    top = collector_strip.bottom + 0.84
+    rect(component, tech.METAL1, Box(collector_strip.left, collector_strip.bottom - 0.01,
+                                     collector_strip.right, top).moved(x, y))
     base = rect(component, tech.METAL1, Box(base.x1, base.y1 - 0.01, base.x2, base.y2 + 0.01))
 
     # collector landing, two rows of Via1 above the kit's strip
+    # Its Metal2 and the emitter's are both wide and face each other over the emitter's length,
+    # so the landing starts M2.e's space above the emitter, not at the widened strip.
+    bottom = max(collector_strip.bottom - 0.01 + y, emitter.y2 + METAL2_WIDE_SPACE_UM)
+    landing = Box(tech.snap(collector_strip.left + x), tech.snap(bottom),
+                  tech.snap(collector_strip.right + x), tech.snap(top + y))
     via1_array(component, landing, tech.WORST_CURRENT_FACTOR * 2.0)
 
     # substrate tie

@@ -24,17 +24,18 @@ VCC_Y = ROW_HEIGHT
 
 # Via1-Metal2-Via2 stitches on tracks 1, 5, 9 ... of every cell. A row shares
 # each rail with the flipped row beside it, so a cell draws its cuts and Metal2
-# only in its own half of a rail, RAIL_EDGE_CLEARANCE from the edge, where they
-# can never meet the other row's at less than the Via1 and Metal2 spacings. The
-# pad is wide and low, so that Metal2 dropping onto VB above it keeps 0.21 um,
-# and it keeps clear of the cell's sides, so cells 0.96 um wide have no stitch.
+# only in its own half of a rail, RAIL_EDGE_CLEARANCE from the edge. A drop of
+# wide Metal2 onto the rail can face the other row's over more than 1 um, so the
+# two keep M2.e's 0.24 um, not only the 0.21 um Metal2 spacing. The pad is wide
+# and low, so that Metal2 dropping onto VB above it keeps 0.21 um, and it keeps
+# clear of the cell's sides, so cells 0.96 um wide have no stitch.
 STITCH_PITCH = 1.92
 STITCH_OFFSET = TRACK_OFFSET + TRACK_PITCH
 VIA_SIZE = 0.19
-RAIL_EDGE_CLEARANCE = 0.11
+RAIL_EDGE_CLEARANCE = 0.12
 STITCH_VIA1_Y = 0.26
 STITCH_VIA2_Y = (0.26,)
-STITCH_METAL2_WIDTH = 0.42
+STITCH_METAL2_WIDTH = 0.43
 STITCH_METAL2_Y = (RAIL_EDGE_CLEARANCE, 0.46)
 STITCH_SIDE_CLEARANCE = round(STITCH_METAL2_WIDTH / 2 + 0.105, 6)
 

@@ -147,8 +147,11 @@ def test_wire_just_past_its_current_is_refused():
 
 def test_rail_drop_refuses_a_current_its_vias_cannot_carry():
     component = gf.Component()
-    bias.rail_drop(component, bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0, 0.0)
-    carried = len(boxes(component, tech.VIA2)) * tech.EM_VIA_MA
+    drop = bias.rail_drop(component, bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, 0.0, 0.0)
+    half = template.STITCH_METAL2_WIDTH / 2
+    taken = [x for x in template.stitch_x(bias.SITES) if drop.x1 <= x - half and x + half <= drop.x2]
+    cuts = len(boxes(component, tech.VIA2)) + len(taken) * len(template.STITCH_VIA2_Y)
+    carried = cuts * tech.EM_VIA_MA
     bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried, 0.0)
     with pytest.raises(ValueError, match="carry under"):
         bias.rail_drop(gf.Component(), bias.SITES, 6.9, 7.9, 3.0, template.VEE_Y, carried + 0.01, 0.0)

@@ -10,7 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
-CELLS = {"glowswing/cells/buf.py": ("buf", "cml_buf_1"), "glowswing/cells/bias.py": ("bias", "cml_bias_1")}
+CELLS = {"glowswing/cells/buf.py": ("buf", "cml_buf_1"), "glowswing/cells/bias.py": ("bias", "cml_bias_1"),
+         "glowswing/primitives.py": ("buf", "cml_buf_1"), "glowswing/template.py": ("buf", "cml_buf_1")}
 
 
 def patched_cells(patch: Path) -> list[tuple[str, str]]:
@@ -51,6 +52,10 @@ def test_garbled_patch_does_not_apply(tmp_path, patch):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "glowswing", copy / "glowswing", ignore=shutil.ignore_patterns("__pycache__"))
     garbled = tmp_path / "garbled.patch"
-    garbled.write_text(patch.read_text().replace("@@ -", "@@ -9", 1).replace("     ", "\t", 3))
+    lines = patch.read_text().replace("@@ -", "@@ -9", 1).replace("     ", "\t", 3).splitlines(keepends=True)
+    # removed lines are damaged too, as a patch without indented context has no run of spaces
+    hunk = next(index for index, line in enumerate(lines) if line.startswith("@@"))
+    lines[hunk:] = [f"-{line[1:].rstrip()} garbled\n" if line.startswith("-") else line for line in lines[hunk:]]
+    garbled.write_text("".join(lines))
     applied = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(garbled)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode != 0

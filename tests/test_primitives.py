@@ -173,3 +173,13 @@ def test_gallery_labels_are_the_schematic_ports():
     labels = {shape.text.string for layer in (tech.METAL1_TEXT, tech.METAL2_TEXT)
               for shape in gallery.shapes(gallery.kcl.layer(*layer)).each() if shape.is_text()}
     assert labels == ports
+
+
+@pytest.mark.parametrize("nx", [1, 2])
+def test_collector_landing_keeps_wide_metal2_space_from_the_emitter(nx):
+    import gdsfactory as gf
+
+    component = gf.Component()
+    device = primitives.add_hbt(component, 0.0, 0.0, nx)
+    assert device.collector.y1 - device.emitter.y2 == pytest.approx(primitives.METAL2_WIDE_SPACE_UM)
+    assert primitives.METAL2_WIDE_SPACE_UM == 0.24

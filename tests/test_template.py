@@ -90,8 +90,9 @@ def test_stitches_every_1p92(sites, count):
 def test_stitches_keep_to_their_own_half_and_side():
     bottom, top = template.STITCH_METAL2_Y
     assert (top - bottom) * template.STITCH_METAL2_WIDTH >= template.METAL2_MIN_AREA
-    # a flipped row's stitches sit mirrored about the shared edge
-    assert 2 * bottom >= 0.21
+    # a flipped row's stitches and wide drops sit mirrored about the shared edge (M2.e)
+    assert bottom == template.RAIL_EDGE_CLEARANCE
+    assert 2 * bottom >= 0.24 - 1e-9
     assert 2 * (template.STITCH_VIA1_Y - template.VIA_SIZE / 2) >= 0.22
     for sites in range(1, 30):
         for x in template.stitch_x(sites):

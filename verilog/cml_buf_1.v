@@ -11,7 +11,7 @@ module cml_buf_1 (A, A_N, Y, Y_N);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (2.682, 2.342);
-    (A => Y_N) = (2.681, 2.340);
+    (A => Y) = (2.680, 2.341);
+    (A => Y_N) = (2.680, 2.339);
   endspecify
 endmodule

@@ -16,8 +16,8 @@ module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N);
   assign Q_N = ~iq;
 
   specify
-    (posedge CK => (Q : D)) = (7.767, 7.544);
-    (posedge CK => (Q_N : D)) = (7.808, 7.499);
+    (posedge CK => (Q : D)) = (7.758, 7.535);
+    (posedge CK => (Q_N : D)) = (7.799, 7.490);
     $setup(D, posedge CK, 12.188);
     $hold(posedge CK, D, 9.438);
   endspecify

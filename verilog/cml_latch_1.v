@@ -16,10 +16,10 @@ module cml_latch_1 (D, D_N, CK, CK_N, Q, Q_N);
   assign Q_N = ~iq;
 
   specify
-    (D => Q) = (4.499, 3.898);
-    (posedge CK => (Q : D)) = (6.245, 6.230);
-    (D => Q_N) = (4.504, 3.896);
-    (posedge CK => (Q_N : D)) = (6.230, 6.245);
+    (D => Q) = (4.496, 3.896);
+    (posedge CK => (Q : D)) = (6.238, 6.222);
+    (D => Q_N) = (4.500, 3.893);
+    (posedge CK => (Q_N : D)) = (6.222, 6.238);
     $setup(D, negedge CK, 10.904);
     $hold(negedge CK, D, 22.375);
   endspecify

@@ -9,12 +9,12 @@ Cells sit on `CmlSite`, 0.48 µm × 22.68 µm. The rails are shared by abutment 
 | item | drawing |
 |---|---|
 | VCC, VEE | 1.0 µm Metal1 under 3.4 µm Metal3, centred on the top and bottom edges |
-| rail stitches | Via1, a 0.42 µm × 0.35 µm Metal2 pad and Via2, on tracks 1, 5, 9 … of each cell, except where a current join's Metal2 would meet them |
+| rail stitches | Via1, a 0.43 µm × 0.34 µm Metal2 pad and Via2, on tracks 1, 5, 9 … of each cell, except where a current join's Metal2 would meet them |
 | current joins | Via2 rows 0.67 µm and 1.08 µm from the edge, from the cell's own Metal2 into the rail's Metal3 |
 | VB | 0.30 µm Metal1 from y = 0.72 µm to 1.02 µm, full width |
 | signal pins | Metal2 on the 0.48 µm tracks (x = 0.24 + 0.48 k), from y = 2.18 µm to 20.50 µm |
 
-Each rail is shared with the flipped row beside it, so a cell draws its stitches and any other cut or Metal2 in the rail only in its own half, 0.11 µm or more from the edge. The two rows' shapes then never come closer than the Via1 and Metal2 spacings, whatever cells face each other. The stitch pad is wide and low so that Metal2 dropping onto VB keeps 0.21 µm to it, and cells under three sites wide have no stitch.
+Each rail is shared with the flipped row beside it, so a cell draws its stitches and any other cut or Metal2 in the rail only in its own half, 0.12 µm or more from the edge. A cell's wide Metal2 drop onto the rail can face the other row's over several µm, so the two rows' Metal2 keeps the 0.24 µm that M2.e asks beside a line wider than 0.39 µm, and their cuts keep the Via1 spacing, whatever cells face each other. The stitch pad is wide and low so that Metal2 dropping onto VB keeps 0.21 µm to it, and cells under three sites wide have no stitch.
 
 Every tail and load current reaches its rail on the cell's own Metal2 (crossing the VB track on the VEE side) and enters the rail's Metal3 through Via2 rows in the cell's own half. No tail or load current enters the rail's Metal1, so two facing rows of any of our cells hold the process specification's density in every layer of the rail (the rail note, `doc/rails.md`). The frame leaves out a stitch whose pad would meet such a join. Substrate ties, which carry no current, still land on the Metal1 through Via1. Each generator records the current of every join it draws, and the build writes them beside the GDS as `CELL.joins.json` for the rail check.
 
@@ -108,6 +108,12 @@ The bias cell is described in its own note, `doc/bias.md`. It makes VB from a VB
 Every resistor is rppd, built from parallel strips of at least one square. Each strip carries its share of 1.2 times the nominal current within 1.2 mA/µm. Strip lengths come from the kit's model, R = 260 · l / (w + 0.012) + 70 / w (µm, Ω), which matches ngspice within 0.2 %.
 
 The head check (`make heads`, part of `make test`) reads the built GDS and holds the Metal1 of every strip head to 1 mA/µm of its strip's current, the Via1 on every head's Metal1 to 0.4 mA a cut of the current of the strips it gathers, and the cuts of every join to a rail to 0.4 mA a cut of the worst current that the generator recorded for the join. Two planted faults check it: a head's Metal1 moved into a neck, and one of the two Via1 over an RE head left out. It does not hold the contacts of a head, because the kit's rppd draws one 0.46 µm × 0.16 µm contact bar per head and the process specification rates contacts only as a count, nor the Via2 arrays on HBT terminals and wires, which the generators size as they draw them.
+
+## Space beside wide metal
+
+The kit's KLayout deck checks M1.e, M2.e to M5.e and the f rules as the space between a metal and its own wide part. KLayout finds nothing between shapes that lie in both layers, so two wide lines closer than the rule pass the deck, and with it signoff's drc, abutment and routed checks. Our own check (`make wide_space`, part of `make test`) takes every metal edge against every edge of a wide part, with the rule values read from the kit's deck. It runs on every built cell, on every pair of row cells side by side as drawn and mirrored, on two rows that share a rail at every site offset, and on the routed block.
+
+Two drawings keep wide Metal2 clear of M2.e. Each HBT's collector landing starts its Metal2 0.24 µm above the emitter's, because the two are wide and face each other over the emitter's 1.85 µm, though its Metal1 still reaches 0.01 µm lower to enclose the kit's contact bar. Rail Metal2 keeps 0.12 µm from the cell's edge (above). Two planted faults each undo one of them, and the check must name the gap that each leaves.
 
 ## Views
 
