@@ -175,10 +175,16 @@ def metal(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def metals(layout: db.Layout, cell: db.Cell, rules: list[Rule]) -> dict[tuple[int, int], db.Region]:
+    """Each layer that a rule names, read once for its e and f rules."""
+    return {layer: metal(layout, cell, layer) for layer in dict.fromkeys(rule.layer for rule in rules)}
+
+
 def check_cell(layout: db.Layout, cell: db.Cell, rules: list[Rule], where: str) -> list[Violation]:
+    regions = metals(layout, cell, rules)
     found = []
     for rule in rules:
-        found += violations(metal(layout, cell, rule.layer), rule, where)
+        found += violations(regions[rule.layer], rule, where)
     return found
 
 
@@ -197,8 +203,7 @@ def row_cell(layout: db.Layout, cell: db.Cell, rules: list[Rule]) -> RowCell:
     outline = db.Region(cell.begin_shapes_rec(boundary)).bbox() if boundary is not None else db.Box()
     if outline.empty() or outline.left != 0 or outline.bottom != 0:
         raise WideSpaceError(f"{cell.name} has no prBoundary from the origin")
-    metals = {rule.layer: metal(layout, cell, rule.layer) for rule in rules}
-    return RowCell(cell.name, outline.width(), outline.height(), metals)
+    return RowCell(cell.name, outline.width(), outline.height(), metals(layout, cell, rules))
 
 
 def upright(cell: RowCell, flip: str) -> db.Trans:
